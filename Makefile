@@ -1,0 +1,42 @@
+# seaglass-therm build and test entry points
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM := build/vlng/therm_ctrl_cosim.so
+
+.PHONY: all deps cosim tables constants conversion test pytest signoff clean
+
+all: cosim
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+cosim: $(COSIM)
+
+# vlnggen names its output after the first .v file and works in the current folder
+$(COSIM): benches/therm_ctrl_cosim.v rtl/therm_ctrl.sv
+	rm -rf build/vlng && mkdir -p build/vlng
+	cd build/vlng && ngspice -- vlnggen -Wall -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+		--top-module therm_ctrl_cosim ../../benches/therm_ctrl_cosim.v ../../rtl/therm_ctrl.sv \
+		> vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
+	@test -f $@ || (tail -40 build/vlng/vlnggen.log; exit 1)
+
+tables:
+	$(PYTHON) -m seaglass_therm.gmid --out build/tables
+
+constants:
+	$(PYTHON) -m seaglass_therm.fit_constants
+
+conversion: deps cosim
+	$(SIGNOFF) sim signoff/seaglass_therm.toml conversion --corner tt
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+// Conversion control of the seaglass-therm zoom ADC.
+// After power-down the controller waits for init to leave its four-flop
+// synchroniser, then runs a five-step SAR (two clock cycles a step) that finds
+// n = floor(VBE/dVBE), and then fine_cycles cycles of the second-order
+// incremental loop with lo = n-1 and hi = n+2, handing out one bit a cycle.
+// pd clears everything asynchronously; all outputs change on the rising clock edge.
+module therm_ctrl (
+  input  logic        clk,
+  input  logic        pd,
+  input  logic        bs,
+  input  logic [10:0] fine_cycles,
+  output logic [30:1] lo,
+  output logic [30:1] hi,
+  output logic        rst1,
+  output logic        rst2,
+  output logic        bypass,
+  output logic        init,
+  output logic [4:0]  coarse,
+  output logic        bit_out,
+  output logic        bit_valid,
+  output logic        busy,
+  output logic        done,
+  output logic        range_err
+);
+
+  localparam int SYNC_STAGES = 4;
+  localparam logic [4:0] UNIT_MAX = 5'd30;
+
+  typedef enum logic [1:0] {
+    COARSE_RESET,
+    COARSE_DECIDE,
+    FINE,
+    FINISHED
+  } state_t;
+
+  logic [SYNC_STAGES-1:0] sync;
+  state_t                 state;
+  logic [2:0]             step;
+  logic [4:0]             code;
+  logic [10:0]            count;
+  logic [4:0]             trial;
+  logic [4:0]             lo_units;
+  logic [4:0]             hi_units;
+
+  // Wake synchroniser
+  // Set by pd; init is its last stage, so the first SAR step starts on the
+  // same edge that releases init.
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) sync <= '1;
+    else    sync <= {sync[SYNC_STAGES-2:0], 1'b0};
+  end
+  assign init = sync[SYNC_STAGES-1];
+
+  // Clamped unit counts
+  function automatic logic [4:0] clamp_units(input logic [5:0] units);
+    if (units[5] || units[4:0] > UNIT_MAX) return UNIT_MAX;
+    return units[4:0];
+  endfunction
+
+  assign trial = clamp_units({1'b0, code} | (6'd1 << step));
+
+  always_comb begin
+    lo_units = code == 5'd0 ? 5'd0 : clamp_units({1'b0, code} - 6'd1);
+    hi_units = clamp_units({1'b0, code} + 6'd2);
+  end
+
+  // Sequencer
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) begin
+      state     <= COARSE_RESET;
+      step      <= 3'd4;
+      code      <= '0;
+      count     <= '0;
+      bit_out   <= 1'b0;
+      bit_valid <= 1'b0;
+    end else if (init) begin
+      state     <= COARSE_RESET;
+      step      <= 3'd4;
+      code      <= '0;
+      count     <= '0;
+      bit_out   <= 1'b0;
+      bit_valid <= 1'b0;
+    end else begin
+      bit_valid <= 1'b0;
+      case (state)
+        COARSE_RESET: state <= COARSE_DECIDE;
+
+        COARSE_DECIDE: begin
+          // bs holds the decision on x1 of this step's trial
+          if (bs) code <= code | (5'd1 << step);
+          if (step == 3'd0) begin
+            state <= FINE;
+            count <= '0;
+          end else begin
+            state <= COARSE_RESET;
+            step  <= step - 3'd1;
+          end
+        end
+
+        FINE: begin
+          bit_out   <= bs;
+          bit_valid <= 1'b1;
+          count     <= count + 11'd1;
+          if (count + 11'd1 >= fine_cycles) state <= FINISHED;
+        end
+
+        default: state <= FINISHED;
+      endcase
+    end
+  end
+
+  // Thermometer outputs
+  always_comb begin
+    logic [4:0] lo_count, hi_count;
+    lo_count = '0;
+    hi_count = '0;
+    if (!init) begin
+      case (state)
+        COARSE_RESET, COARSE_DECIDE: begin
+          lo_count = trial;
+          hi_count = trial;
+        end
+        FINE, FINISHED: begin
+          lo_count = lo_units;
+          hi_count = hi_units;
+        end
+        default: ;
+      endcase
+    end
+    for (int i = 1; i <= 30; i++) begin
+      lo[i] = i <= lo_count;
+      hi[i] = i <= hi_count;
+    end
+  end
+
+  assign rst1      = init || state == COARSE_RESET || state == FINISHED ||
+                     (state == FINE && count == '0);
+  assign rst2      = init || state != FINE || count == '0;
+  assign bypass    = init || state == COARSE_RESET || state == COARSE_DECIDE;
+  assign coarse    = code;
+  assign busy      = !init && state != FINISHED;
+  assign done      = !init && state == FINISHED;
+  assign range_err = !init && (state == FINE || state == FINISHED) &&
+                     (code < 5'd8 || code > 5'd28);
+
+endmodule

@@ -1,0 +1,1 @@
+"""seaglass-therm: zoom-ADC temperature sensor support code."""

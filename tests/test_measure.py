@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from seaglass_therm.measure import (WaveformError, crossings, peak_abs, read_table, sample,
+                                    settle_time, vbe_tolerance_for_current)
+
+
+def test_crossings_find_edges_with_sign():
+    time = np.linspace(0, 4, 401)
+    square = np.where((time % 2) < 1, 0.0, 1.8)
+    rise = crossings(time, square, 0.9, rising=True)
+    fall = crossings(time, square, 0.9, rising=False)
+    assert rise == pytest.approx([0.995, 2.995], abs=1e-6)
+    assert fall == pytest.approx([1.995, 3.995], abs=1e-6)
+
+
+def test_peak_abs_either_order():
+    assert peak_abs([0.1, -0.3, 0.2]) == pytest.approx(0.3)
+    assert peak_abs([-0.1, 0.3, -0.2]) == pytest.approx(0.3)
+    with pytest.raises(WaveformError):
+        peak_abs([])
+
+
+def test_settle_time_known_answer():
+    times = np.arange(10.0)
+    values = np.array([0, 5, 9, 9.9, 10.2, 9.95, 10.01, 10.0, 10.0, 10.0])
+    assert settle_time(times, values, 10.0, 0.1) == 5.0
+    assert settle_time(times, values, 10.0, 0.02) == 6.0
+    with pytest.raises(WaveformError):
+        settle_time(times, values[::-1], 10.0, 0.1)
+
+
+def test_sample_and_bounds():
+    time = np.array([0.0, 1.0, 2.0])
+    assert sample(time, np.array([0.0, 2.0, 4.0]), [0.5, 1.5]) == pytest.approx([1.0, 3.0])
+    with pytest.raises(WaveformError):
+        sample(time, time, [2.5])
+
+
+def test_vbe_tolerance():
+    # 1 % of current at 27 C is about 0.26 mV of VBE
+    assert vbe_tolerance_for_current(27, 0.01) == pytest.approx(0.2573e-3, rel=1e-3)
+
+
+def test_read_table_rejects_garbage(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 1\n1 2\n")
+    assert read_table(good)["v(a)"] == pytest.approx([1, 2])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a)\n0 1\n1 x\n")
+    with pytest.raises(WaveformError):
+        read_table(bad)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a) v(b)\n0 1\n1 2\n")
+    with pytest.raises(WaveformError):
+        read_table(short)

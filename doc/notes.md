@@ -1,0 +1,30 @@
+# Design notes
+
+Each design failure met while building the converter, with its cause and the fix. Figures are from schematic runs unless a line says otherwise.
+
+## therm_bias and therm_core
+
+- Start-up pull-up as one hvt PMOS (W=0.42 L=20, gate on vss) carried 0.43 uA at tt, so the sense node sat at 0.5 V and the start-up fought the loop until it oscillated. Two long hvt devices in series, gated by pd and vbnc, now release cleanly.
+- Half-width loop PMOS (W=1 L=4) gave 0.36 uA instead of 0.5 uA, because narrow sky130 PFETs do not scale with width (a W=1 device carries 0.6 to 1.25 times half a W=2 one, by corner). Every PMOS on vbp is now the same W=2 L=4 unit.
+- The opamp drove vbp directly, but vbp is only 0.36 V at ss_cold, which left about 0.15 V for the input pair and its tail. The opamp now drives an NMOS unit into a PMOS diode that makes vbp.
+- A start-up that pulled the vbp diode node down left the opamp output low, so the loop kicked and collapsed repeatedly for 25 us. The start-up now lifts the opamp output through an NMOS follower.
+- Power-down current was 58 nA at tt in a transient, though the operating point showed 0.3 nA: the lvt pair conducted from the slowly discharging floating emitters into the clamped opamp output. Both emitters are now clamped in pd. Power-down currents are taken from transients for this reason.
+- With a W=4 L=4 lvt pair the opamp tail went into triode at ff_hot (−16 mV of headroom). A W=16 L=2 pair gives +51 mV there.
+- A stacked two-unit tail read as triode in the headroom figure because its bottom device is in triode by design. It is now one W=1 L=8 device.
+- The core current alternated between 2.84 and 3.19 uA from one time point to the next, which was trapezoidal ringing on the decoupling currents. The benches use Gear integration.
+- The ve1 decoupling cannot both keep the worst DAC kick under 30 mV and settle it to 1e-5 in 4 us at ss_cold: the kick wants 12.4 pF and the settling at most 6 pF with 57 kohm of emitter resistance. 4 pF on ve1 and 6 pF on ve5 were chosen, because the realistic kick (ten units out of balance) settles to 1.2e-6.
+
+## therm_int1
+
+- A W=6 L=4 PMOS load meant as three units gave 1.05 uA instead of 1.5 uA (narrow-width binning). vocm fell to 612 mV, the tail went into triode, and at ss_cold in phi1 the common-mode loop gain stayed below one. Loads, cascodes and tail are now built from separate unit-geometry instances.
+- DC gain was 69.9 dB at ff_hot with L=1 NMOS cascodes. L=2 gives 74.1 dB.
+- The integrator loses about 0.5 % of its held state per cycle (it was 1 % with larger switches), because the phi2 Cint switch injects a signal-dependent charge as it opens. Off-state leakage was ruled out. A loop model of the second-order loop shows that int1 leakage of this size moves X by less than 0.001, because x1 averages near zero in the loop, so it is left as is for now.
+- If init is high while pd is low and the clock is stopped with both phases low, the OTA's load current flows into vcm through the init tie. This is harmless with the clock running, which is the only case the controller produces.
+
+## therm_dac, therm_phases and therm_comp
+
+- pfet_01v8_hvt W=0.42 L=8 fails the kit's parameter check at ss (negative Pclm), and nfet W=0.42 L=20 is flagged there too. The phase delay lines use L=6 hvt and L=16 NMOS.
+- phi1d rose only 38 ns after phi1 at tt with L=8 on both devices of the starved stage, because the NMOS is much stronger than the hvt PMOS. The NMOS is now L=16 with a larger MOS capacitor.
+- A NAND SR latch behind the StrongARM loaded its two outputs differently depending on the held state, which acted as more than 1 mV of offset. Equal inverters ahead of a NOR SR latch removed it.
+- The comparator took 256 ns to resolve 1 mV at ss_cold with a 0.6 V input common mode (W=8 L=2 pair). An lvt pair was fast but had 2.3 mV of offset sigma. A W=16 L=1 two-finger pair gives 102.6 ns, still just over the 100 ns target at that common mode. The summing network holds its common mode near 0.75 V, where the comparator resolves in under 11 ns.
+- The comparator's kickback is about 18 fC per input, almost all common mode, and stays on the summing nodes while strobe is high.
