@@ -49,7 +49,7 @@ about [d_rst1 d_rst2 d_bypass d_init d_c4 d_c3 d_c2 d_c1 d_c0 d_bit d_bitv d_bus
 
 * Damped trapezoidal integration keeps the 2.4 ms run short; larger steps or device bypass
 * let Newton jump the comparator latch to its other state at a phi2d edge.
-.options method=trap xmu=0.4 reltol=1e-3
+.options method=trap xmu=0.4 reltol=1e-3 klu
 .control
 save v(clk) v(pd) v(bs) i(vsupa) v(init) v(busy) v(done) v(bit) v(bitv) v(rerr)
 + v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -2,9 +2,12 @@ ota1 loop margins of therm_int1
 * Method. SC CMFB and Cint leave no DC path, so we take the operating points
 * from one clocked transient, in phi2 at 57.9 us and in phi1 at 67.9 us.
 * Before each AC run the clocks are frozen in that phase (source dc values),
-* huge inductors pin the port nodes (topp topn o1p o1n) to their transient
-* values, and the tail gate is pinned by shifting vprobe_cm (one secant step,
-* because the shunt resistors below make the floating CMFB node move too).
+* huge inductors pin the port nodes (topp topn o1p o1n) and the bias nets to
+* their transient values (a fresh operating point can find the PTAT loop's
+* zero-current state), int2's CMFB node is pinned by its own pin, and int1's
+* tail gate by shifting vprobe_cm (with one secant step in case the floating
+* CMFB node moves too).
+* rst stays high in the phi2 configuration, as it is in the transient there.
 * The inductors (1e12 H for AC) are open above 1 Hz, so the AC sees the real loop.
 * Each loop is broken at a MOS gate by the cell's own probes and measured
 * twice (voltage and current injection), and the two are combined into the
@@ -131,19 +134,31 @@ VPOP qop 0 dc 0.75
 LPON o1n pon 1n
 RPON pon qon 1e15
 VPON qon 0 dc 0.75
+LPBP vbp pbp 1n
+RPBP pbp qpbp 1e15
+VPBP qpbp 0 dc 0
+LPBQ vbpc pbq 1n
+RPBQ pbq qpbq 1e15
+VPBQ qpbq 0 dc 0
+LPBN vbn pbn 1n
+RPBN pbn qpbn 1e15
+VPBN qpbn 0 dc 0
+LPBM vbnc pbm 1n
+RPBM pbm qpbm 1e15
+VPBM qpbm 0 dc 0
+LPCM vcm pcm 1n
+RPCM pcm qpcm 1e15
+VPCM qpcm 0 dc 0
 
 .control
 set num_threads=1
-save v(vdda) v(topp) v(topn) v(o1p) v(o1n) v(xint1.tailg)
+save v(vdda) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vcm) v(topp) v(topn) v(o1p) v(o1n) v(xint1.tailg) v(xint2.vcmfb)
 tran 20n 67.9u
 set plot_tran = $curplot
 let vdd_v = v(vdda)[length(time) - 1]
 set vdd_v = "$&vdd_v"
 save all
 
-* Switch-isolated nodes (series pairs both off) leave the operating point
-* singular at ss, -40 C, so every node gets 1e12 ohm to ground from here on.
-option rshunt = 1e12
 
 * phi2, integrating
 setplot $plot_tran
@@ -152,6 +167,12 @@ meas tran tn0 find v(topn) at=57.9u
 meas tran op0 find v(o1p) at=57.9u
 meas tran on0 find v(o1n) at=57.9u
 meas tran ta0 find v(xint1.tailg) at=57.9u
+meas tran cm0 find v(xint2.vcmfb) at=57.9u
+meas tran pbp0 find v(vbp) at=57.9u
+meas tran pbq0 find v(vbpc) at=57.9u
+meas tran pbn0 find v(vbn) at=57.9u
+meas tran pbm0 find v(vbnc) at=57.9u
+meas tran pcm0 find v(vcm) at=57.9u
 let vocm0 = 500*(op0 + on0)
 set vocm0 = "$&vocm0"
 set tp = "$&tp0"
@@ -159,16 +180,40 @@ set tn = "$&tn0"
 set op = "$&op0"
 set on = "$&on0"
 set ta = "$&ta0"
+set cm = "$&cm0"
+set pbp = "$&pbp0"
+set pbq = "$&pbq0"
+set pbn = "$&pbn0"
+set pbm = "$&pbm0"
+set pcm = "$&pcm0"
 alter vphi1 dc = 0
 alter vphi1d dc = 0
 alter vphi2 dc = $vdd_v
 alter vphi2d dc = $vdd_v
-alter vrst dc = 0
+alter vrst dc = $vdd_v
 alter vinit dc = 0
 alter vptp dc = $tp
 alter vptn dc = $tn
 alter vpop dc = $op
 alter vpon dc = $on
+alter @v.xint2.vpin_cm[dc] = $cm
+alter vpbp dc = $pbp
+alter lpbp inductance = 1e12
+alter rpbp resistance = 1
+alter vpbq dc = $pbq
+alter lpbq inductance = 1e12
+alter rpbq resistance = 1
+alter vpbn dc = $pbn
+alter lpbn inductance = 1e12
+alter rpbn resistance = 1
+alter vpbm dc = $pbm
+alter lpbm inductance = 1e12
+alter rpbm resistance = 1
+alter vpcm dc = $pcm
+alter lpcm inductance = 1e12
+alter rpcm resistance = 1
+alter @l.xint2.lpin_cm[inductance] = 1e12
+alter @r.xint2.rpin_cm[resistance] = 1
 alter lptp inductance = 1e12
 alter rptp resistance = 1
 alter lptn inductance = 1e12
@@ -247,6 +292,12 @@ meas tran tn1 find v(topn) at=67.9u
 meas tran op1 find v(o1p) at=67.9u
 meas tran on1 find v(o1n) at=67.9u
 meas tran ta1 find v(xint1.tailg) at=67.9u
+meas tran cm1 find v(xint2.vcmfb) at=67.9u
+meas tran pbp1 find v(vbp) at=67.9u
+meas tran pbq1 find v(vbpc) at=67.9u
+meas tran pbn1 find v(vbn) at=67.9u
+meas tran pbm1 find v(vbnc) at=67.9u
+meas tran pcm1 find v(vcm) at=67.9u
 let vocm1 = 500*(op1 + on1)
 set vocm1 = "$&vocm1"
 set tp = "$&tp1"
@@ -254,6 +305,12 @@ set tn = "$&tn1"
 set op = "$&op1"
 set on = "$&on1"
 set ta = "$&ta1"
+set cm = "$&cm1"
+set pbp = "$&pbp1"
+set pbq = "$&pbq1"
+set pbn = "$&pbn1"
+set pbm = "$&pbm1"
+set pcm = "$&pcm1"
 alter vphi1 dc = $vdd_v
 alter vphi1d dc = $vdd_v
 alter vphi2 dc = 0
@@ -264,6 +321,24 @@ alter vptp dc = $tp
 alter vptn dc = $tn
 alter vpop dc = $op
 alter vpon dc = $on
+alter @v.xint2.vpin_cm[dc] = $cm
+alter vpbp dc = $pbp
+alter lpbp inductance = 1e12
+alter rpbp resistance = 1
+alter vpbq dc = $pbq
+alter lpbq inductance = 1e12
+alter rpbq resistance = 1
+alter vpbn dc = $pbn
+alter lpbn inductance = 1e12
+alter rpbn resistance = 1
+alter vpbm dc = $pbm
+alter lpbm inductance = 1e12
+alter rpbm resistance = 1
+alter vpcm dc = $pcm
+alter lpcm inductance = 1e12
+alter rpcm resistance = 1
+alter @l.xint2.lpin_cm[inductance] = 1e12
+alter @r.xint2.rpin_cm[resistance] = 1
 alter lptp inductance = 1e12
 alter rptp resistance = 1
 alter lptn inductance = 1e12

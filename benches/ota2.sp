@@ -2,12 +2,13 @@ ota2 loop margins of therm_int2
 * Method as in the ota1 bench. One clocked transient runs into phi2 of the
 * fourth cycle, and each configuration takes its operating point from it: in
 * phi1 (int2 integrating) at 67.9 us, in phi2 (int2 holding) at 77.9 us. The
-* clocks are frozen in that phase, int1's ports and the sums are pinned by the
-* huge inductors below, o2, int2's virtual grounds and its CMFB node by the
-* cell's own pins, and int1's tail gate by shifting vprobe_cm (one secant
-* step, because the shunt resistors below make the floating CMFB node move
-* too). Each loop is broken at a MOS gate and measured by voltage and current
-* injection (Middlebrook double injection).
+* clocks are frozen in that phase, the bias nets, int1's ports and the sums are
+* pinned by the huge inductors below (a fresh operating point can find the PTAT
+* loop's zero-current state), o2, int2's virtual grounds and its CMFB node by
+* the cell's own pins, and int1's tail gate by shifting vprobe_cm (with one
+* secant step in case the floating CMFB node moves too). Each loop is broken at
+* a MOS gate and measured by voltage and current injection (Middlebrook double
+* injection).
 * int1 is reset in every phi1 and integrates trial 16 in phi2, so x1 stays
 * bounded, and int2 integrates one such x1 before each measurement.
 
@@ -117,6 +118,21 @@ xcomp vdda vss pd sump sumn strobe bs bsb therm_comp
 
 * operating point pins, open in the transient (1 nH and 1e15 ohm, because 1e12 H
 * stalls the time step there), 1e12 H and 1 ohm for AC
+LPBP vbp pbp 1n
+RPBP pbp qpbp 1e15
+VPBP qpbp 0 dc 0.75
+LPBQ vbpc pbq 1n
+RPBQ pbq qpbq 1e15
+VPBQ qpbq 0 dc 0.75
+LPBN vbn pbn 1n
+RPBN pbn qpbn 1e15
+VPBN qpbn 0 dc 0.75
+LPBM vbnc pbm 1n
+RPBM pbm qpbm 1e15
+VPBM qpbm 0 dc 0.75
+LPCM vcm pcm 1n
+RPCM pcm qpcm 1e15
+VPCM qpcm 0 dc 0.75
 LPTP topp ptp 1n
 RPTP ptp qptp 1e15
 VPTP qptp 0 dc 0.75
@@ -138,19 +154,20 @@ VPSN qpsn 0 dc 0.75
 
 .control
 set num_threads=1
-save v(vdda) v(topp) v(topn) v(o1p) v(o1n) v(sump) v(sumn) v(xint2.o2p) v(xint2.o2n) v(xint2.vgp) v(xint2.vgn) v(xint1.tailg) v(xint2.vcmfb)
+save v(vdda) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vcm) v(topp) v(topn) v(o1p) v(o1n) v(sump) v(sumn) v(xint2.o2p) v(xint2.o2n) v(xint2.vgp) v(xint2.vgn) v(xint1.tailg) v(xint2.vcmfb)
 tran 20n 77.9u
 set plot_tran = $curplot
 let vdd_v = v(vdda)[length(time) - 1]
 set vdd_v = "$&vdd_v"
 save all
 
-* Switch-isolated nodes (series pairs both off) leave the operating point
-* singular at ss, -40 C, so every node gets 1e12 ohm to ground from here on.
-option rshunt = 1e12
-
 * phi1, integrating
 setplot $plot_tran
+meas tran pbp1 find v(vbp) at=67.9u
+meas tran pbq1 find v(vbpc) at=67.9u
+meas tran pbn1 find v(vbn) at=67.9u
+meas tran pbm1 find v(vbnc) at=67.9u
+meas tran pcm1 find v(vcm) at=67.9u
 meas tran tp1 find v(topp) at=67.9u
 meas tran tn1 find v(topn) at=67.9u
 meas tran op1 find v(o1p) at=67.9u
@@ -167,6 +184,11 @@ let vocm1 = 500*(qp1 + qn1)
 let x21 = 1000*(qp1 - qn1)
 set vocm1 = "$&vocm1"
 set x21 = "$&x21"
+set pbp = "$&pbp1"
+set pbq = "$&pbq1"
+set pbn = "$&pbn1"
+set pbm = "$&pbm1"
+set pcm = "$&pcm1"
 set tp = "$&tp1"
 set tn = "$&tn1"
 set op = "$&op1"
@@ -185,6 +207,21 @@ alter vphi2 dc = 0
 alter vphi2d dc = 0
 alter vrst2 dc = 0
 alter vinit dc = 0
+alter vpbp dc = $pbp
+alter lpbp inductance = 1e12
+alter rpbp resistance = 1
+alter vpbq dc = $pbq
+alter lpbq inductance = 1e12
+alter rpbq resistance = 1
+alter vpbn dc = $pbn
+alter lpbn inductance = 1e12
+alter rpbn resistance = 1
+alter vpbm dc = $pbm
+alter lpbm inductance = 1e12
+alter rpbm resistance = 1
+alter vpcm dc = $pcm
+alter lpcm inductance = 1e12
+alter rpcm resistance = 1
 alter vptp dc = $tp
 alter lptp inductance = 1e12
 alter rptp resistance = 1
@@ -284,6 +321,11 @@ echo "phi1, integrating: pm_diff $pm_diff1 pm_cm $pm_cm1 gain $gain1 vocm $vocm1
 
 * phi2, holding
 setplot $plot_tran
+meas tran pbp2 find v(vbp) at=77.9u
+meas tran pbq2 find v(vbpc) at=77.9u
+meas tran pbn2 find v(vbn) at=77.9u
+meas tran pbm2 find v(vbnc) at=77.9u
+meas tran pcm2 find v(vcm) at=77.9u
 meas tran tp2 find v(topp) at=77.9u
 meas tran tn2 find v(topn) at=77.9u
 meas tran op2 find v(o1p) at=77.9u
@@ -300,6 +342,11 @@ let vocm2 = 500*(qp2 + qn2)
 let x22 = 1000*(qp2 - qn2)
 set vocm2 = "$&vocm2"
 set x22 = "$&x22"
+set pbp = "$&pbp2"
+set pbq = "$&pbq2"
+set pbn = "$&pbn2"
+set pbm = "$&pbm2"
+set pcm = "$&pcm2"
 set tp = "$&tp2"
 set tn = "$&tn2"
 set op = "$&op2"
@@ -318,6 +365,21 @@ alter vphi2 dc = $vdd_v
 alter vphi2d dc = $vdd_v
 alter vrst2 dc = 0
 alter vinit dc = 0
+alter vpbp dc = $pbp
+alter lpbp inductance = 1e12
+alter rpbp resistance = 1
+alter vpbq dc = $pbq
+alter lpbq inductance = 1e12
+alter rpbq resistance = 1
+alter vpbn dc = $pbn
+alter lpbn inductance = 1e12
+alter rpbn resistance = 1
+alter vpbm dc = $pbm
+alter lpbm inductance = 1e12
+alter rpbm resistance = 1
+alter vpcm dc = $pcm
+alter lpcm inductance = 1e12
+alter rpcm resistance = 1
 alter vptp dc = $tp
 alter lptp inductance = 1e12
 alter rptp resistance = 1

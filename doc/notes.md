@@ -28,3 +28,8 @@ Each design failure met while building the converter, with its cause and the fix
 - A NAND SR latch behind the StrongARM loaded its two outputs differently depending on the held state, which acted as more than 1 mV of offset. Equal inverters ahead of a NOR SR latch removed it.
 - The comparator took 256 ns to resolve 1 mV at ss_cold with a 0.6 V input common mode (W=8 L=2 pair). An lvt pair was fast but had 2.3 mV of offset sigma. A W=16 L=1 two-finger pair gives 102.6 ns, still just over the 100 ns target at that common mode. The summing network holds its common mode near 0.75 V, where the comparator resolves in under 11 ns.
 - The comparator's kickback is about 18 fC per input, almost all common mode, and stays on the summing nodes while strobe is high.
+
+## Whole converter (conversion bench)
+
+- The first whole-converter run at tt read X within 0.001 of VBE/ΔVBE but gave a coarse code of 14 for X = 15.69. The trial at k = 15 put +10.7 mV on the comparator, which decided correctly, and then the StrongARM and the SR latch both flipped in a single 5 ns time step as phi2d began to rise, with no physical cause in the waveforms. Device bypass (`.options bypass=1`) let Newton land on the latches' other stable state. Bypass was dropped. A run with reltol 2e-3 and a 1 µs step limit flipped the same way, so the deck keeps reltol 1e-3 and a 200 ns step limit.
+- The 2.4 ms transient was estimated at about 48 min with Gear integration and reltol 1e-4. Damped trapezoidal integration (xmu 0.4) with reltol 1e-3 and KLU brought it to 14 min at tt. Dropping the 60 vddd output buffers on lo and hi saved about a quarter of the per-iteration time, and the DAC's select gates now take the bridged lo and hi directly. The run is still above the 10 min a corner budget.
