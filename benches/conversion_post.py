@@ -9,8 +9,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from seaglass_therm.decoder import decode_x, x_error_to_degc  # noqa: E402
-from seaglass_therm.measure import (crossings, peak_abs, read_table, sample,  # noqa: E402
-                                    settle_time, vbe_tolerance_for_current)
+from seaglass_therm.measure import (code_from_bits, crossings, logic, one_crossing,  # noqa: E402
+                                    peak_abs, read_table, sample, settle_time,
+                                    vbe_tolerance_for_current)
 
 FINE_CYCLES = 100
 # Samples are taken this long before a clock edge, at the end of a phase.
@@ -27,26 +28,21 @@ def main():
     time = wave["time"]
     half = vddd / 2
 
-    def logic(name, instants):
-        return (sample(time, wave[f"v({name})"], instants) > half).astype(int)
+    def level(name, instants):
+        return logic(time, wave[f"v({name})"], instants, half)
 
     rises = crossings(time, wave["v(clk)"], half, rising=True)
     falls = crossings(time, wave["v(clk)"], half, rising=False)
-    release = crossings(time, wave["v(pd)"], half, rising=False)
-    start = crossings(time, wave["v(init)"], half, rising=False)
-    finish = crossings(time, wave["v(done)"], half, rising=True)
-    if len(release) != 1 or len(start) != 1 or len(finish) != 1:
-        raise SystemExit(f"expected one release, start and finish, got "
-                         f"{len(release)}, {len(start)}, {len(finish)}")
-    release, start, finish = release[0], start[0], finish[0]
+    release = one_crossing(time, wave["v(pd)"], half, False, "pd release")
+    start = one_crossing(time, wave["v(init)"], half, False, "first SAR step")
+    finish = one_crossing(time, wave["v(done)"], half, True, "end of conversion")
 
     # Fine bits: bit_valid is high for one cycle after each fine decision
     edges = rises[(rises > start) & (rises < finish + 1e-6)]
     reads = edges + LOGIC_READ
-    valid = logic("bitv", reads)
-    bits = logic("bit", reads)[valid == 1]
-    coarse_bits = [logic(f"c{i}", [finish + LOGIC_READ])[0] for i in range(4, -1, -1)]
-    coarse = int("".join(str(b) for b in coarse_bits), 2)
+    valid = level("bitv", reads)
+    bits = level("bit", reads)[valid == 1]
+    coarse = code_from_bits([level(f"c{i}", [finish + LOGIC_READ])[0] for i in range(4, -1, -1)])
     x_code = decode_x(coarse, [int(b) for b in bits], FINE_CYCLES)
 
     # Fine window: the cycles whose bits were counted
@@ -73,7 +69,7 @@ def main():
     # Integrator swings in the fine loop: x1 valid at the end of phi2, x2 at the end of phi1
     x1 = sample(time, wave["v(xana.o1p)"] - wave["v(xana.o1n)"], phi2_ends)
     x2 = sample(time, wave["v(xana.xint2.o2p)"] - wave["v(xana.xint2.o2n)"], phi1_ends)
-    range_err = logic("rerr", [finish + LOGIC_READ])[0]
+    range_err = level("rerr", [finish + LOGIC_READ])[0]
 
     print(f"x_code = {x_code:.5f}")
     print(f"x_true = {x_true:.5f}")

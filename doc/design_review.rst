@@ -36,7 +36,7 @@ The plan of the converter was reviewed before any circuit existed, by working co
      - major
      - The macro's transient could take 8 to 17 min a corner and CI about 35 min on 8 cores.
      - At most 1200 MOSFETs and 10 min a corner for the transient.
-     - MOSFET count and timed conversion run recorded in the README.
+     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (832). The timed conversion run in the README took 14 min at tt, over the budget, and stands in signoff/pending (``conversion_runtime``).
    * - R6
      - minor
      - The coarse budget left out OTA1's offset at o1 and single-cycle noise.
@@ -86,7 +86,7 @@ Two more cases were found by reading the plan, without simulation.
      - major
      - The first SAR step had a latest start (80 µs) but no earliest. With two synchroniser stages and a release just before an edge, the step ran from 20 to 40 µs, before a bias that settles in 45 µs at −40 °C, so ve5 − ve1 was far too large and the reading off by about +15 °C with no range_err.
      - init leaves a four-flop synchroniser, so the first step starts 60 to 80 µs after release, and ve1 and ve5 must be settled by 60 µs.
-     - RTL: ``SYNC_STAGES = 4`` in therm_ctrl. conversion bench ``first_step_us`` for a release just after an edge. Not covered yet: the coarse-only run with pd released just before an edge at every corner is pending (``early_release_bench``).
+     - RTL: ``SYNC_STAGES = 4`` in therm_ctrl. early_release bench at every corner (pd released 0.1 µs before an edge): rows early_release_first_step (60 to 80 µs) and early_release_coarse (n within ±1 of floor(X)), the latter missed at ss_cold (+2) by a slow comparator decision and listed in signoff/pending. bias bench row emitters_settled (``ve_settle_us`` at most 60 µs). conversion bench ``first_step_us`` for a release just after an edge.
    * - S2
      - major
      - Nothing measured the comparator and OTA1 offsets that decide the coarse code. A 30 mV latch offset at x1 (1.4 X units at 32 °C) gives n = 13 for X = 15.3, outside the fine range, with no range_err.

@@ -5,13 +5,12 @@ seaglass_therm/constants.py.
 """
 import argparse
 import os
-import subprocess
 import tempfile
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+from .spice import KIT_LIB as LIB
+from .spice import run_ngspice
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPERATURES = list(range(-40, 86, 5))
 
@@ -37,13 +36,7 @@ echo "$&vbe $&dvbe" > point.txt
 .endc
 .end
 """
-        path = os.path.join(workdir, "sweep.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], cwd=workdir,
-                                capture_output=True, text=True, timeout=600)
-        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-            raise RuntimeError(result.stdout[-2000:] + result.stderr[-2000:])
+        run_ngspice(deck, workdir, "sweep.sp")
         with open(os.path.join(workdir, "point.txt")) as handle:
             vbe, dvbe = (float(v) for v in handle.read().split())
         rows.append((temp, vbe, dvbe))

@@ -4,14 +4,12 @@ Writes build/tables/gmid_<device>_<corner>.csv and build/tables/delay_<corner>.c
 """
 import argparse
 import os
-import subprocess
-import sys
 import tempfile
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+from .spice import KIT_LIB as LIB
+from .spice import run_ngspice
 
 DEVICES = {
     "nfet_01v8": +1,
@@ -23,17 +21,6 @@ LENGTHS_UM = [0.5, 1.0, 2.0, 4.0, 8.0]
 CORNERS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
 VDS = 0.9
 VGS_STEP = 0.01
-
-
-def run_ngspice(deck, workdir):
-    path = os.path.join(workdir, "deck.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=workdir,
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
-        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
-        raise RuntimeError("ngspice failed on " + path)
 
 
 def sweep_device(device, sign, length, process, temp, workdir):

@@ -39,6 +39,14 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def one_crossing(time, signal, level, rising, name):
+    """Time of the single crossing of an event that must happen exactly once."""
+    found = crossings(time, signal, level, rising)
+    if len(found) != 1:
+        raise WaveformError(f"expected one {name}, found {len(found)}")
+    return float(found[0])
+
+
 def sample(time, signal, instants):
     instants = np.asarray(instants, dtype=float)
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
@@ -68,3 +76,15 @@ def settle_time(times, values, final, tolerance):
 def vbe_tolerance_for_current(temp_c, fraction):
     """VBE change for a relative change of emitter current at temp_c."""
     return BOLTZMANN_OVER_Q * (temp_c + 273.15) * math.log(1 + fraction)
+
+
+def logic(time, signal, instants, threshold):
+    """Logic levels (0 or 1) of signal at the given instants."""
+    return (sample(time, signal, instants) > threshold).astype(int)
+
+
+def code_from_bits(levels):
+    """Unsigned integer from logic levels, most significant first."""
+    if len(levels) == 0:
+        raise WaveformError("no bits")
+    return int("".join(str(int(b)) for b in levels), 2)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from seaglass_therm.measure import (WaveformError, crossings, peak_abs, read_table, sample,
-                                    settle_time, vbe_tolerance_for_current)
+from seaglass_therm.measure import (WaveformError, code_from_bits, crossings, logic, one_crossing,
+                                    peak_abs, read_table, sample, settle_time,
+                                    vbe_tolerance_for_current)
 
 
 def test_crossings_find_edges_with_sign():
@@ -54,3 +55,24 @@ def test_read_table_rejects_garbage(tmp_path):
     short.write_text("time v(a) v(b)\n0 1\n1 2\n")
     with pytest.raises(WaveformError):
         read_table(short)
+
+
+def test_logic_and_code():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.8, 0.0, 1.8])
+    assert list(logic(time, signal, [1.0, 2.0, 3.0], 0.9)) == [1, 0, 1]
+    assert code_from_bits([1, 0, 1, 1, 0]) == 22
+    assert code_from_bits([0, 1, 1, 0, 1]) == 13
+    with pytest.raises(WaveformError):
+        code_from_bits([])
+
+
+def test_one_crossing_needs_exactly_one():
+    time = np.linspace(0, 4, 401)
+    pulse = np.where((time > 1) & (time < 2), 1.8, 0.0)
+    assert one_crossing(time, pulse, 0.9, True, "edge") == pytest.approx(1.005, abs=0.006)
+    with pytest.raises(WaveformError):
+        one_crossing(time, np.zeros_like(time), 0.9, True, "edge")
+    double = np.where((time % 2) > 1, 1.8, 0.0)
+    with pytest.raises(WaveformError):
+        one_crossing(time, double, 0.9, True, "edge")

@@ -1,0 +1,29 @@
+seaglass-therm early release: coarse steps after a pd release just before a clock edge
+
+* Supplies
+vsupa vdda 0 {vdd}
+vsupd vddd 0 {vddd}
+
+* Clock and power-down from the bench, 1 kohm source and 5 ns edges
+vclk clk_src 0 pulse(0 {vddd} 0 5n 5n 9.995u 20u)
+rclk clk_src clk 1k
+cclk clk 0 100f
+* pd falls 0.1 us before the rising edge at 40 us, the earliest first step
+vpd pd_src 0 pwl(0 {vddd} 39.9u {vddd} 39.905u 0)
+rpd pd_src pd 1k
+cpd pd 0 100f
+
+* Macro and controller (fine_cycles = 100)
+.include $ROOT/benches/macro_harness.spice
+
+* Same integration settings as the conversion bench
+.options method=trap xmu=0.4 reltol=1e-3 klu
+.control
+save v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
+tran 50n 340u 0 200n
+linearize v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
+set wr_singlescale
+set wr_vecnames
+wrdata early_release.txt v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
+.endc
+.end

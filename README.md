@@ -29,9 +29,71 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 | therm_ctrl | rtl/therm_ctrl.sv | wake synchroniser, SAR, fine sequencing |
 | decoder | seaglass_therm/decoder.py | X and temperature from the coarse code and the bitstream (product code) |
 
+## Operation
+
+One 20 µs period of the 50 kHz clock is one cycle. The clock is high in phi1, when int1 auto-zeroes, and low in phi2, when the DAC's selected bottom plates move and int1 integrates 0.5·(VBE − k·ΔVBE). At the end of phi2, int2 samples x1 and its feed-forward capacitors hold it, so the comparator, strobed at the falling clock edge, sees x1 + x2. bs is held for a whole period and selects the DAC's hi units directly, so unit i is moved when lo_i or (hi_i and bs).
+
+After pd falls, init leaves a four-flop synchroniser, so the first SAR step starts 60 to 80 µs after the release, whatever its phase. Each of the five SAR steps takes two cycles: int1 is reset and integrates trial k, then the comparator decides on the held x1. The fine conversion then runs for fine_cycles cycles with lo = n − 1 and hi = n + 2, and hands out one bit a cycle. The host decodes
+
+X = n − 1 + 3·Σ w_j·bit_j, with w_j = (N − j + 1) / (N(N + 1)/2)
+
+for N fine bits, the first bit weighing most, and converts X with α = 15.20, A = 642.13 K and B = −289.00 °C (seaglass_therm/constants.py, fitted from the typical VBE(T) sweep of therm_bias and therm_core with a residual of 0.03 °C). An error δX is worth δT = δX·A·α/(X + α)², about 10 °C per unit of X at 27 °C.
+
+| Controller port | Direction | Meaning |
+|---|---|---|
+| clk, pd | in | 50 kHz clock; power-down, which clears the controller asynchronously |
+| bs | in | comparator decision |
+| fine_cycles[10:0] | in | number of fine cycles N |
+| lo[30:1], hi[30:1] | out | thermometer codes of the DAC units, clamped to 0..30 |
+| rst1, rst2 | out | integrator resets, acting in phi1 of the cycle |
+| bypass | out | coarse steps: int2 held at zero, comparator sees x1 alone |
+| init | out | wake sequence: both integrators held in reset |
+| coarse[4:0] | out | n from the SAR |
+| bit_out, bit_valid | out | one fine bit a cycle |
+| busy, done | out | conversion running, conversion finished |
+| range_err | out | n outside 8..28 |
+
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no block is drawn yet), each from `signoff sim signoff/seaglass_therm.toml BENCH --corner CORNER` with the bench and corner named in the table. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C) and ff_hot (ff, 1.98 V, 85 °C). Rows of the specification that need the model, the logic's bench, the reset test, the flow or the DAC layout are not built yet and stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| conversion_typical: X error from code and bitstream, °C | ≤ 0.3 | 0.0055 | n/a | n/a | conversion |
+| conversion: X error, °C | ≤ 0.3 | 0.0055 | 0.0098 | 0.0048 | conversion |
+| wake_up, µs | ≤ 100 | 79.9 | 79.9 | 79.9 | conversion |
+| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.68 | 1.35 | 2.98 | conversion |
+| active_current on vdda, µA | ≤ 25 at tt | 10.77 | 7.06 | 15.03 | conversion |
+| ota1_phase_margin, ° | ≥ 60 | 89.6 | 102.2 | 89.6 | ota1 |
+| ota1_cm_phase_margin, ° | ≥ 45 | 92.0 | 110.1 | 91.3 | ota1 |
+| ota2_phase_margin, ° | ≥ 45 | 79.6 | 80.7 | 78.8 | ota2 |
+| ota2_cm_phase_margin, ° | ≥ 45 | 77.1 | 75.0 | 78.7 | ota2 |
+| bias_phase_margin, ° | ≥ 45 | 63.6 | 69.0 | 60.3 | bias |
+| bias_startup, µs | ≤ 50 | 11.7 | 14.6 | 10.2 | bias |
+| early_release_first_step (project row), µs | 60 to 80 | 60.1 | 60.1 | 60.1 | early_release |
+| early_release_coarse (project row), n − floor(X) | −1 to +1 | 0 | **+2, missed** | 0 | early_release |
+| emitters_settled (project row): ve1 and ve5 within 0.1 % after pd release, µs | ≤ 60 | 4.4 | 10.2 | 3.6 | bias |
+
+The miss at ss_cold is a comparator that has not resolved an 8 mV input when the summing nodes are reset at phi2d, about 400 ns after the strobe; it is described in doc/notes.md and stands in signoff/pending.
+
+Figures printed for information by the same runs:
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| X from code and bitstream (x_code) | 15.690 | 23.989 | 10.887 | conversion |
+| coarse_error, n − floor(X) (X = 23.99 at ss_cold, so n = 24 is within the guard range) | 0 | +1 | 0 | conversion |
+| int1 peak swing, mV differential | 74.5 | 66.1 | 86.4 | conversion |
+| int2 peak swing, mV differential | 138.8 | 201.8 | 157.5 | conversion |
+| bs in power-down, V | 0.000 | 0.000 | 0.000 | conversion |
+| OTA1 DC gain, dB | 77.1 | 75.7 | 71.3 | ota1 |
+| OTA2 DC gain, dB | 76.4 | 74.6 | 73.3 | ota2 |
+| output common mode at the AC operating point, mV (ota1 / ota2) | 769 / 783 | 770 / 779 | 771 / 792 | ota1, ota2 |
+| least VDS − VDSAT in the PTAT loop, mV | 131.7 | 119.9 | 50.9 | bias |
+| PTAT unit current, µA | 0.502 | 0.327 | 0.699 | bias |
+
+The macro holds 832 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac 548, therm_int2 78, therm_int1 62, therm_phases 48, therm_comp 37, therm_bias 29, therm_core 14 and the controller's four vddd output buffers 16.
+
+The conversion transient (2.33 ms, 100 fine cycles) took 12 min 45 s at tt, 13 min 20 s at ss_cold and 13 min 10 s at ff_hot, timed by `time signoff sim signoff/seaglass_therm.toml conversion --corner CORNER` with the three corners and three early_release runs sharing the 8 cores. A 2.44 ms version of the same deck took 11 min 9 s at tt with two other runs beside it. Both are over the budget of 10 min a corner. The settings that were tried are in doc/notes.md, and the item stands in signoff/pending. A whole CI run (`.ci/run`) took about 20 min, with signoff running the corners side by side.
 
 ## Commands
 

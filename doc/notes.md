@@ -32,4 +32,5 @@ Each design failure met while building the converter, with its cause and the fix
 ## Whole converter (conversion bench)
 
 - The first whole-converter run at tt read X within 0.001 of VBE/ΔVBE but gave a coarse code of 14 for X = 15.69. The trial at k = 15 put +10.7 mV on the comparator, which decided correctly, and then the StrongARM and the SR latch both flipped in a single 5 ns time step as phi2d began to rise, with no physical cause in the waveforms. Device bypass (`.options bypass=1`) let Newton land on the latches' other stable state. Bypass was dropped. A run with reltol 2e-3 and a 1 µs step limit flipped the same way, so the deck keeps reltol 1e-3 and a 200 ns step limit.
-- The 2.4 ms transient was estimated at about 48 min with Gear integration and reltol 1e-4. Damped trapezoidal integration (xmu 0.4) with reltol 1e-3 and KLU brought it to 14 min at tt. Dropping the 60 vddd output buffers on lo and hi saved about a quarter of the per-iteration time, and the DAC's select gates now take the bridged lo and hi directly. The run is still above the 10 min a corner budget.
+- The 2.4 ms transient was estimated at about 48 min with Gear integration and reltol 1e-4. Damped trapezoidal integration (xmu 0.4) with reltol 1e-3 brought it to 19 min at tt and KLU to 14 min, with other runs sharing the machine (11 min with fewer). Releasing pd at 40 µs instead of 100 µs and stopping 10 µs after done cut the record to 2.33 ms. Dropping the 60 vddd output buffers on lo and hi saved about a quarter of the per-iteration time, and the DAC's select gates now take the bridged lo and hi directly. The run is still above the 10 min a corner budget.
+- The early-release bench (pd released 0.1 µs before an edge, first SAR step 60 µs later) gave n = 25 for X = 23.99 at ss_cold after 40 µs of power-down. The trial at k = 25 put −11.2 mV on the summing nodes (−8.3 mV after the strobe's kick), bs stayed low for 350 ns, and then went high as phi2 and phi2d reset the summing nodes. At ss_cold the kick pulls the sum common mode to about 0.65 V, where the W=16 L=1 input pair is barely on, so the StrongARM had not resolved before its inputs were disturbed. The same run with 100 µs of power-down decided correctly, and the whole-converter runs are correct at every corner. Not fixed yet: the summing nodes could be held until the comparator has resolved, or the comparator made faster at that common mode without giving up its offset.
