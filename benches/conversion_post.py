@@ -59,7 +59,8 @@ def main():
     x_true = vbe / dvbe
     x_error = x_code - x_true
 
-    # Wake-up: bias within 1 % (VBE of the unit branch) and the first SAR step started
+    # Wake-up: bias within 1 % (VBE of the unit branch) and the first SAR step started.
+    # ve1 is sampled once a cycle, so the bias time is the first sample found settled.
     awake = falls[(falls > release) & (falls < last)] - PHASE_END
     ve1_awake = sample(time, wave["v(xana.ve1)"], awake)
     bias_settled = settle_time(awake, ve1_awake, float(np.mean(ve1[:len(phi1_ends)])),
@@ -81,7 +82,7 @@ def main():
     print(f"range_err = {range_err}")
     print(f"x_error_degc = {abs(x_error_to_degc(x_error, x_true)):.4f}")
     print(f"wake_us = {wake * 1e6:.2f}")
-    print(f"bias_settle_us = {(bias_settled - release) * 1e6:.2f}")
+    print(f"bias_settled_by_us = {(bias_settled - release) * 1e6:.2f}")
     print(f"first_step_us = {(start - release) * 1e6:.2f}")
     print(f"int1_swing_mv = {peak_abs(x1) * 1e3:.1f}")
     print(f"int2_swing_mv = {peak_abs(x2) * 1e3:.1f}")
