@@ -36,7 +36,7 @@ The plan of the converter was reviewed before any circuit existed, by working co
      - major
      - The macro's transient could take 8 to 17 min a corner and CI about 35 min on 8 cores.
      - At most 1200 MOSFETs and 10 min a corner for the transient.
-     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (832). The timed conversion run in the README took 14 min at tt, over the budget, and stands in signoff/pending (``conversion_runtime``).
+     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (832). The timed conversion runs in the README took 11 to 13 min a corner, over the budget, and stands in signoff/pending (``conversion_runtime``).
    * - R6
      - minor
      - The coarse budget left out OTA1's offset at o1 and single-cycle noise.

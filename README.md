@@ -95,6 +95,15 @@ The macro holds 832 MOSFETs (limit 1200), counted through the hierarchy of therm
 
 The conversion transient (2.33 ms, 100 fine cycles) took 12 min 45 s at tt, 13 min 20 s at ss_cold and 13 min 10 s at ff_hot, timed by `time signoff sim signoff/seaglass_therm.toml conversion --corner CORNER` with the three corners and three early_release runs sharing the 8 cores. A 2.44 ms version of the same deck took 11 min 9 s at tt with two other runs beside it. Both are over the budget of 10 min a corner. The settings that were tried are in doc/notes.md, and the item stands in signoff/pending. A whole CI run (`.ci/run`) took about 20 min, with signoff running the corners side by side.
 
+## Benches
+
+| Bench | Deck | What it runs and prints |
+|---|---|---|
+| bias | benches/bias.sp | therm_bias with therm_core and stand-in loads: start-up from a 10 µs supply ramp and from a pd release (start_us), loop gain of the PTAT opamp by double injection at an in-cell probe (pm_deg), least VDS − VDSAT in the loop (headroom_mv), emitter settling after release (ve_settle_us) |
+| ota1, ota2 | benches/ota1.sp, benches/ota2.sp | the integrator with the real bias, DAC and next stage, clocked; the state at the end of phi1 and of phi2 is pinned and carried into AC, where the differential and common-mode loops are broken at in-cell probes (pm_diff_deg, pm_cm_deg, gain_db, vocm_mv) |
+| conversion | benches/conversion.sp | the whole macro (benches/macro_harness.spice) with the cosimulated controller: power-down with the clock running, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles; benches/conversion_post.py decodes X with the product decoder against VBE/ΔVBE at the sampling instants |
+| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error) |
+
 ## Commands
 
 ```
