@@ -16,9 +16,6 @@ cpd pd 0 100f
 * Macro and controller (fine_cycles = 100)
 .include $ROOT/benches/macro_harness.spice
 
-* Damped trapezoidal integration keeps the 2.4 ms run short; larger steps or device bypass
-* let Newton jump the comparator latch to its other state at a phi2d edge.
-.options method=trap xmu=0.4 reltol=1e-3 klu
 .control
 save v(clk) v(pd) v(bs) i(vsupa) v(init) v(busy) v(done) v(bit) v(bitv) v(rerr)
 + v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -16,8 +16,6 @@ cpd pd 0 100f
 * Macro and controller (fine_cycles = 100)
 .include $ROOT/benches/macro_harness.spice
 
-* Same integration settings as the conversion bench
-.options method=trap xmu=0.4 reltol=1e-3 klu
 .control
 save v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
 tran 50n 340u 0 200n

@@ -34,3 +34,7 @@ about [d_rst1 d_rst2 d_bypass d_init d_c4 d_c3 d_c2 d_c1 d_c0 d_bit d_bitv d_bus
 + lo5 lo4 lo3 lo2 lo1 hi30 hi29 hi28 hi27 hi26 hi25 hi24 hi23 hi22 hi21 hi20 hi19 hi18 hi17
 + hi16 hi15 hi14 hi13 hi12 hi11 hi10 hi9 hi8 hi7 hi6 hi5 hi4 hi3 hi2 hi1] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
+
+* Damped trapezoidal integration keeps the long runs short. Larger steps or device bypass
+* let Newton jump the comparator latch to its other state at a phi2d edge.
+.options method=trap xmu=0.4 reltol=1e-3 klu
