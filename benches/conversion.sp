@@ -21,14 +21,14 @@ save v(clk) v(pd) v(bs) i(vsupa) v(init) v(busy) v(done) v(bit) v(bitv) v(rerr)
 + v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(xana.ve1) v(xana.ve5) v(xana.o1p) v(xana.o1n) v(xana.sump) v(xana.sumn)
 + v(xana.xint2.o2p) v(xana.xint2.o2n)
-tran 50n 2330u 0 200n
+tran 50n 2430u 0 200n
 
 * power-down, settled, clock running
 meas tran idd_pd_avg avg i(vsupa) from=20u to=40u
 let idd_pd_na = abs(idd_pd_avg) * 1e9
 meas tran bs_pd_v find v(bs) at=39u
 * conversion in progress
-meas tran idd_active_avg avg i(vsupa) from=340u to=2320u
+meas tran idd_active_avg avg i(vsupa) from=440u to=2420u
 let idd_active_ua = abs(idd_active_avg) * 1e6
 echo "idd_pd_na = $&idd_pd_na"
 echo "idd_active_ua = $&idd_active_ua"

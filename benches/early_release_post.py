@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from seaglass_therm.measure import (code_from_bits, crossings, logic, one_crossing,  # noqa: E402
                                     read_table, sample)
 
-SAR_CYCLES = 10
+SAR_CYCLES = 15
 PERIOD = 20e-6
 PHASE_END = 100e-9
 LOGIC_READ = 1e-6

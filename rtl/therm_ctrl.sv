@@ -1,9 +1,12 @@
 // Conversion control of the seaglass-therm zoom ADC.
 // After power-down the controller waits for init to leave its four-flop
-// synchroniser, then runs a five-step SAR (two clock cycles a step) that finds
-// n = floor(VBE/dVBE), and then fine_cycles cycles of the second-order
+// synchroniser, then runs a five-step SAR that finds n = floor(VBE/dVBE), and
+// then fine_cycles cycles of the second-order
 // incremental loop with lo = n-1 and hi = n+2, handing out one bit a cycle.
-// pd clears everything asynchronously; all outputs change on the rising clock edge.
+// Each SAR step takes three cycles: int1 is reset and integrates the trial
+// twice, so the comparator decides on twice the signal against the same
+// offsets. pd clears everything asynchronously; all outputs change on the
+// rising clock edge.
 module therm_ctrl (
   input  logic        clk,
   input  logic        pd,
@@ -26,8 +29,9 @@ module therm_ctrl (
   localparam int SYNC_STAGES = 4;
   localparam logic [4:0] UNIT_MAX = 5'd30;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     COARSE_RESET,
+    COARSE_INTEGRATE,
     COARSE_DECIDE,
     FINE,
     FINISHED
@@ -83,10 +87,11 @@ module therm_ctrl (
     end else begin
       bit_valid <= 1'b0;
       case (state)
-        COARSE_RESET: state <= COARSE_DECIDE;
+        COARSE_RESET:     state <= COARSE_INTEGRATE;
+        COARSE_INTEGRATE: state <= COARSE_DECIDE;
 
         COARSE_DECIDE: begin
-          // bs holds the decision on x1 of this step's trial
+          // bs holds the decision on x1 after the trial's second integration
           if (bs) code <= code | (5'd1 << step);
           if (step == 3'd0) begin
             state <= FINE;
@@ -116,7 +121,7 @@ module therm_ctrl (
     hi_count = '0;
     if (!init) begin
       case (state)
-        COARSE_RESET, COARSE_DECIDE: begin
+        COARSE_RESET, COARSE_INTEGRATE, COARSE_DECIDE: begin
           lo_count = trial;
           hi_count = trial;
         end
@@ -136,7 +141,8 @@ module therm_ctrl (
   assign rst1      = init || state == COARSE_RESET || state == FINISHED ||
                      (state == FINE && count == '0);
   assign rst2      = init || state != FINE || count == '0;
-  assign bypass    = init || state == COARSE_RESET || state == COARSE_DECIDE;
+  assign bypass    = init || state == COARSE_RESET || state == COARSE_INTEGRATE ||
+                     state == COARSE_DECIDE;
   assign coarse    = code;
   assign busy      = !init && state != FINISHED;
   assign done      = !init && state == FINISHED;

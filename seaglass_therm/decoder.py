@@ -62,6 +62,17 @@ def x_to_celsius(x: float) -> float:
     return constants.A * mu + constants.B
 
 
+def trimmed_celsius(x: float, x_at_trim: float, trim_celsius: float = 27.0) -> float:
+    """Temperature from X after a one-point PTAT trim of A.
+
+    A is scaled so that the X read at the trim temperature gives exactly that
+    temperature; alpha and B keep their fitted values.
+    """
+    mu_trim = constants.ALPHA / (x_at_trim + constants.ALPHA)
+    gain = (trim_celsius - constants.B) / mu_trim
+    return gain * constants.ALPHA / (x + constants.ALPHA) + constants.B
+
+
 def x_error_to_degc(x_error: float, x: float) -> float:
     """Temperature error equivalent to an error in X, at X."""
     return x_error * constants.A * constants.ALPHA / (x + constants.ALPHA) ** 2

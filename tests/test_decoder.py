@@ -4,7 +4,7 @@ import pytest
 
 from seaglass_therm import constants
 from seaglass_therm.decoder import (BitstreamError, decode_x, incremental_weights,
-                                    x_error_to_degc, x_to_celsius)
+                                    trimmed_celsius, x_error_to_degc, x_to_celsius)
 
 
 def ideal_zoom(x_true, cycles, held_start=0.3, gain1=0.5, gain2=1.0, a=1.0, b=1.0):
@@ -93,3 +93,23 @@ def test_temperature_conversion_is_monotonic_and_consistent():
     slope = (x_to_celsius(15.75 + dx) - x_to_celsius(15.75)) / dx
     assert x_error_to_degc(1.0, 15.75) == pytest.approx(-slope, rel=1e-3)
     assert constants.ALPHA > 0
+
+
+def test_trim_removes_a_pure_ptat_gain_error():
+    # X of a part whose mu = alpha / (X + alpha) reads 2 % high at every temperature
+    def x_of(celsius, gain):
+        mu = (celsius - constants.B) / constants.A * gain
+        return constants.ALPHA / mu - constants.ALPHA
+
+    x_trim = x_of(27.0, 1.02)
+    for celsius in (-40.0, 27.0, 85.0):
+        assert x_to_celsius(x_of(celsius, 1.02)) == pytest.approx(celsius + 0.02 * (celsius - constants.B), abs=1e-6)
+        assert trimmed_celsius(x_of(celsius, 1.02), x_trim) == pytest.approx(celsius, abs=1e-9)
+
+
+def test_trim_keeps_an_offset_in_x():
+    x_cold, x_trim = 24.0, 15.75
+    # an X offset is not a PTAT gain error, so the trim leaves part of it at the cold end
+    cold = trimmed_celsius(x_cold + 0.1, x_trim + 0.1) - x_to_celsius(x_cold)
+    assert 0.05 < abs(cold) < 1.0
+    assert trimmed_celsius(x_trim + 0.1, x_trim + 0.1) == pytest.approx(27.0)

@@ -20,7 +20,8 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 |---|---|---|
 | therm_bias | spice/therm_bias.spice | ΔVBE/R PTAT source (PNPs 1:8, res_high_po) with an NMOS-input opamp, start-up and power-down; 0.5 µA unit at tt |
 | therm_core | spice/therm_core.spice | two pnp_05v5 W3p40L3p40 fed by six matched cascoded 0.5 µA sources (1 to ve1, 5 to ve5), with decoupling |
-| therm_dac | spice/therm_dac.spice | 62 cap_mim_m3_1 units of 120 fF with transmission-gate bottom-plate switches and per-unit select gates |
+| therm_dac | spice/therm_dac.spice | 62 cap_mim_m3_1 units of 120 fF with transmission-gate bottom-plate switches |
+| therm_dac_sel | spice/therm_dac_sel.spice | per-unit select gates of the DAC, a_i = !(phi2d & (lo_i \| (hi_i & bs))) and its complement b_i |
 | therm_int1 | spice/therm_int1.spice | telescopic OTA with SC CMFB as a correlated-double-sampling integrator, Cint of four units a side |
 | therm_int2 | spice/therm_int2.spice | half-current OTA integrator and the feed-forward network that puts x1 + x2 on the comparator |
 | therm_comp | spice/therm_comp.spice | StrongARM latch and SR latch that holds bs for a period, reset low in power-down |
@@ -33,7 +34,7 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 
 One 20 µs period of the 50 kHz clock is one cycle. The clock is high in phi1, when int1 auto-zeroes, and low in phi2, when the DAC's selected bottom plates move and int1 integrates 0.5·(VBE − k·ΔVBE). At the end of phi2, int2 samples x1 and its feed-forward capacitors hold it, so the comparator, strobed at the falling clock edge, sees x1 + x2. bs is held for a whole period and selects the DAC's hi units directly, so unit i is moved when lo_i or (hi_i and bs).
 
-After pd falls, init leaves a four-flop synchroniser, so the first SAR step starts 60 to 80 µs after the release, whatever its phase. Each of the five SAR steps takes two cycles: int1 is reset and integrates trial k, then the comparator decides on the held x1. The fine conversion then runs for fine_cycles cycles with lo = n − 1 and hi = n + 2, and hands out one bit a cycle. The host decodes
+After pd falls, init leaves a four-flop synchroniser, so the first SAR step starts 60 to 80 µs after the release, whatever its phase. Each of the five SAR steps takes three cycles: int1 is reset and integrates trial k in the first, integrates it again in the second, and the comparator decides on the held x1 in the third. Two integrations double the signal against OTA1's offset at o1 and the comparator's offset, which are what limit the coarse decision. The fine conversion then runs for fine_cycles cycles with lo = n − 1 and hi = n + 2, and hands out one bit a cycle. The host decodes
 
 X = n − 1 + 3·Σ w_j·bit_j, with w_j = (N − j + 1) / (N(N + 1)/2)
 
