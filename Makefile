@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/vlng/therm_ctrl_cosim.so
 
-.PHONY: all deps cosim tables constants conversion test pytest signoff clean
+.PHONY: all deps cosim layout tables constants conversion test pytest signoff clean
 
-all: cosim
+all: cosim layout
 
 deps:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,6 +21,10 @@ $(COSIM): benches/therm_ctrl_cosim.v rtl/therm_ctrl.sv
 		> vlnggen.log 2>&1 || (tail -40 vlnggen.log; exit 1)
 	@test -f $@ || (tail -40 build/vlng/vlnggen.log; exit 1)
 
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/therm_dac.py build/gds/therm_dac.gds
+
 tables:
 	$(PYTHON) -m seaglass_therm.gmid --out build/tables
 
@@ -33,7 +37,7 @@ conversion: deps cosim
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
 
 test: pytest signoff

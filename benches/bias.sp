@@ -1,7 +1,9 @@
 seaglass-therm bias bench
 
 * Gear integration, because trapezoidal ringing in the decap currents corrupts the 1 % start-up measure.
-.options method=gear
+* At -40 C and 1.62 V the operating point with the core's local mirror needs more than the default
+* 100 Newton iterations. With fewer it falls back to a transient op that ends before vbl has settled.
+.options method=gear itl1=500
 
 * Stand-in OTA unit gates and vcm switches
 .subckt standin_loads vload vss vbp vbpc vbn vbnc vcm out
@@ -59,9 +61,9 @@ XK4 cm4 vss sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
 Vsup vdda 0 {vdd}
 Vpd pdsrc 0 pwl(0 0 5u 0 5.005u {vdd} 105u {vdd} 105.005u 0)
 Rpd pdsrc pd 1k
-Xbias vdda 0 pd vbp vbpc vbn vbnc vcm therm_bias
+Xbias vdda 0 pd vbp vbpc vbn vbnc vcm sense therm_bias
 Vcore vdda vdda_core 0
-Xcore vdda_core 0 pd vbp vbpc ve1 ve5 therm_core
+Xcore vdda_core 0 pd vbn sense ve1 ve5 therm_core
 Vload vload 0 {vdd}
 Eout out 0 vload 0 0.5
 Xloads vload 0 vbp vbpc vbn vbnc vcm out standin_loads
@@ -72,9 +74,9 @@ Iinj 0 vbp dc 0 ac 0
 
 * Ramp copy, 10 us supply ramp
 Vramp vdda_ramp 0 pwl(0 0 10u {vdd})
-Xbias_ramp vdda_ramp 0 0 vbp_ramp vbpc_ramp vbn_ramp vbnc_ramp vcm_ramp therm_bias
+Xbias_ramp vdda_ramp 0 0 vbp_ramp vbpc_ramp vbn_ramp vbnc_ramp vcm_ramp sense_ramp therm_bias
 Vcore_ramp vdda_ramp vdda_core_ramp 0
-Xcore_ramp vdda_core_ramp 0 0 vbp_ramp vbpc_ramp ve1_ramp ve5_ramp therm_core
+Xcore_ramp vdda_core_ramp 0 0 vbn_ramp sense_ramp ve1_ramp ve5_ramp therm_core
 Eout_ramp out_ramp 0 vdda_ramp 0 0.5
 Xloads_ramp vdda_ramp 0 vbp_ramp vbpc_ramp vbn_ramp vbnc_ramp vcm_ramp out_ramp standin_loads
 
@@ -100,6 +102,28 @@ let headroom = min(headroom, abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds]
 let headroom = min(headroom, abs(@m.xbias.xmn3.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xbias.xmn3.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom = min(headroom, abs(@m.xbias.xmx.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xbias.xmx.msky130_fd_pr__nfet_01v8[vdsat]))
 let headroom_mv = headroom*1e3
+* Core stacks, cascodes and reference sinks
+let core_headroom = 10
+let core_headroom = min(core_headroom, abs(@m.xcore.xmu1c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmu1c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmu2c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmu2c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmu3c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmu3c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmu4c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmu4c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmu5c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmu5c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmu6c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmu6c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmr1c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmr1c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmr2c.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmr2c.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmc1.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmc1.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmc2.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmc2.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmc3.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmc3.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmc4.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmc4.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmc5.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmc5.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmc6.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmc6.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmrc1.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmrc1.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmrc2.msky130_fd_pr__pfet_01v8[vds])-abs(@m.xcore.xmrc2.msky130_fd_pr__pfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmn1.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xmn1.msky130_fd_pr__nfet_01v8[vdsat]))
+let core_headroom = min(core_headroom, abs(@m.xcore.xmn2.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xcore.xmn2.msky130_fd_pr__nfet_01v8[vdsat]))
+let core_headroom_mv = core_headroom*1e3
+let icore_ua = abs(i(vcore))*1e6
 echo "ibias_ua = $&ibias_ua"
 echo "vcm_mv = $&vcm_mv"
 echo "ve1_mv = $&ve1_mv"
@@ -107,6 +131,8 @@ echo "ve5_mv = $&ve5_mv"
 echo "dvbe_mv = $&dvbe_mv"
 echo "idd_ua = $&idd_ua"
 echo "headroom_mv = $&headroom_mv"
+echo "core_headroom_mv = $&core_headroom_mv"
+echo "icore_ua = $&icore_ua"
 
 * Loop gain
 * Voltage and current injection at vbp, combined as in Tian's method.

@@ -22,6 +22,7 @@ save v(clk) v(pd) v(bs) i(vsupa) v(init) v(busy) v(done) v(bit) v(bitv) v(rerr)
 + v(xana.ve1) v(xana.ve5) v(xana.o1p) v(xana.o1n) v(xana.sump) v(xana.sumn)
 + v(xana.xint2.o2p) v(xana.xint2.o2n)
 tran 50n 2430u 0 200n
+rusage all
 
 * power-down, settled, clock running
 meas tran idd_pd_avg avg i(vsupa) from=20u to=40u

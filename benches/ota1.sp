@@ -6,7 +6,9 @@ ota1 loop margins of therm_int1
 * their transient values (a fresh operating point can find the PTAT loop's
 * zero-current state), int2's CMFB node is pinned by its own pin, and int1's
 * tail gate by shifting vprobe_cm (with one secant step in case the floating
-* CMFB node moves too).
+* CMFB node moves too). The phi1 search starts from the phi2 shift, because from
+* zero the first operating point failed to converge with the extracted DAC and at
+* ff, -40 C.
 * rst stays high in the phi2 configuration, as it is in the transient there.
 * The inductors (1e12 H for AC) are open above 1 Hz, so the AC sees the real loop.
 * Each loop is broken at a MOS gate by the cell's own probes and measured
@@ -237,7 +239,8 @@ alter @v.xint1.vprobe_cm[dc] = $shift1
 op
 let tail1 = v(xint1.tailg)
 let shift2 = $shift1 + ($ta - tail1)*$shift1/(tail1 - $tail0)
-alter @v.xint1.vprobe_cm[dc] = $&shift2
+set shift_phi2 = "$&shift2"
+alter @v.xint1.vprobe_cm[dc] = $shift_phi2
 op
 let pin_error_mv = 1000*(abs(v(xint1.tailg) - $ta) + abs(v(o1p) - $op) + abs(v(topp) - $tp))
 echo "pin error (mV) $&pin_error_mv"
@@ -352,7 +355,7 @@ alter lpop inductance = 1e12
 alter rpop resistance = 1
 alter lpon inductance = 1e12
 alter rpon resistance = 1
-alter @v.xint1.vprobe_cm[dc] = 0
+alter @v.xint1.vprobe_cm[dc] = $shift_phi2
 op
 let tail0 = v(xint1.tailg)
 let shift1 = v(xint1.vcmfb) - $ta
@@ -361,7 +364,7 @@ set shift1 = "$&shift1"
 alter @v.xint1.vprobe_cm[dc] = $shift1
 op
 let tail1 = v(xint1.tailg)
-let shift2 = $shift1 + ($ta - tail1)*$shift1/(tail1 - $tail0)
+let shift2 = $shift1 + ($ta - tail1)*($shift1 - $shift_phi2)/(tail1 - $tail0)
 alter @v.xint1.vprobe_cm[dc] = $&shift2
 op
 let pin_error_mv = 1000*(abs(v(xint1.tailg) - $ta) + abs(v(o1p) - $op) + abs(v(topp) - $tp))

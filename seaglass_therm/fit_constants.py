@@ -25,8 +25,8 @@ def sweep(workdir):
 .temp {temp}
 vdda vdda 0 1.8
 vpd pd 0 0
-xbias vdda 0 pd vbp vbpc vbn vbnc vcm therm_bias
-xcore vdda 0 pd vbp vbpc ve1 ve5 therm_core
+xbias vdda 0 pd vbp vbpc vbn vbnc vcm sense therm_bias
+xcore vdda 0 pd vbn sense ve1 ve5 therm_core
 .control
 set num_threads=1
 tran 1u 400u

@@ -1,6 +1,6 @@
 * therm_bias PTAT current source
 * Sign: the opamp output amp rises when emit1 rises above emit8r, which pulls vbp down and raises the current.
-.subckt therm_bias vdda vss pd vbp vbpc vbn vbnc vcm
+.subckt therm_bias vdda vss pd vbp vbpc vbn vbnc vcm sense
 
 * PTAT loop
 * Every PMOS on vbp is the W=2 L=4 unit, because narrow and long sky130 pfets do not ratio by W/L.
@@ -61,7 +61,8 @@ XMN7 vcm vcm vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.
 
 * Start-up
 * sense stays high while vbn is dead and lifts amp through XMS3. The pull-up is two long hvt
-* devices gated by pd and vbnc, so it draws a few nA once the loop runs.
+* devices gated by pd and vbnc, so it draws a few nA once the loop runs. therm_core holds
+* its mirror off while sense is high.
 XMS1 kick pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS5 sense vbnc kick vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 sense vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS unit, overpowers the pull-up

@@ -34,3 +34,10 @@ Each design failure met while building the converter, with its cause and the fix
 - The first whole-converter run at tt read X within 0.001 of VBE/ΔVBE but gave a coarse code of 14 for X = 15.69. The trial at k = 15 put +10.7 mV on the comparator, which decided correctly, and then the StrongARM and the SR latch both flipped in a single 5 ns time step as phi2d began to rise, with no physical cause in the waveforms. Device bypass (`.options bypass=1`) let Newton land on the latches' other stable state. Bypass was dropped. A run with reltol 2e-3 and a 1 µs step limit flipped the same way, so the deck keeps reltol 1e-3 and a 200 ns step limit.
 - The 2.4 ms transient was estimated at about 48 min with Gear integration and reltol 1e-4. Damped trapezoidal integration (xmu 0.4) with reltol 1e-3 brought it to 19 min at tt and KLU to 14 min, with other runs sharing the machine (11 min with fewer). Releasing pd at 40 µs instead of 100 µs and stopping 10 µs after done cut the record to 2.33 ms. Dropping the 60 vddd output buffers on lo and hi saved about a quarter of the per-iteration time, and the DAC's select gates now take the bridged lo and hi directly. The run is still above the 10 min a corner budget.
 - The early-release bench (pd released 0.1 µs before an edge, first SAR step 60 µs later) gave n = 25 for X = 23.99 at ss_cold after 40 µs of power-down. The trial at k = 25 put −11.2 mV on the summing nodes (−8.3 mV after the strobe's kick), bs stayed low for 350 ns, and then went high as phi2 and phi2d reset the summing nodes. At ss_cold the kick pulls the sum common mode to about 0.65 V, where the W=16 L=1 input pair is barely on, so the StrongARM had not resolved before its inputs were disturbed. The same run with 100 µs of power-down decided correctly, and the whole-converter runs are correct at every corner. Not fixed yet: the summing nodes could be held until the comparator has resolved, or the comparator made faster at that common mode without giving up its offset.
+
+## Closing the corners
+
+- OTA1's offset at o1 measured 3.6 mV (1σ) over 20 mismatch samples (ota1_offset bench), more than the 2.8 mV expected from the input pair alone, because the loads, cascodes and CDS switches add to it. With one integration a SAR trial sees 0.5·ΔVBE per X unit, so the offset was 0.65 X at 3σ at −40 °C, over the whole coarse budget. Each SAR trial is now decided after two integrations (three cycles a step), which brings it to 0.31 X at ss_cold against the 0.35 X line.
+- Transient settings for the conversion bench were tried on a 640 µs slice of the whole macro (wake, SAR and ten fine cycles) at tt, with `rusage all`. The reference (trapezoidal, xmu 0.4, reltol 1e-3, KLU) took 84,395 Newton iterations over 20,515 time points, 5,170 of them rejected. trtol = 15 changed nothing at all. abstol = 1e-10 with vntol = 1e-5 saved 3 % of the iterations and 7 % of the time, but two bits of the bitstream came out different, so it was dropped. The step is held near 30 ns on average by the phase and controller edges of every cycle.
+- A pd release on the falling clock edge, when phi2 and strobe start, was run once at every corner (a copy of the early-release deck with the release moved to 50 µs, not kept as a bench). The first SAR step came 70.0 µs after the release at every corner, and the coarse code was 15 for X = 15.69 at tt, 24 for X = 23.98 at ss_cold and 10 for X = 10.90 at ff_hot, within the guard range everywhere.
+- A first run of that case at tt, made while an lvt-input comparator was being tried, read n = 13 for X = 15.69. The sums held +33.7 mV after the strobe and bs still went low about 300 ns later, as phi2d reset the sums. The comparator had resolved the same input in tens of ns in its own bench, so this is taken to be the latch jumping to its other state in the solver, as described under therm_comp. It did not occur with the nfet_01v8 pair that was kept.
