@@ -36,12 +36,12 @@ The plan of the converter was reviewed before any circuit existed, by working co
      - major
      - The macro's transient could take 8 to 17 min a corner and CI about 35 min on 8 cores.
      - At most 1200 MOSFETs and 10 min a corner for the transient.
-     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (832). The timed conversion runs in the README took 11 to 13 min a corner, over the budget, and stands in signoff/pending (``conversion_runtime``).
+     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (863). The timed conversion runs in the README are over the 10 min budget, which stands in signoff/pending (``conversion_runtime``).
    * - R6
      - minor
      - The coarse budget left out OTA1's offset at o1 and single-cycle noise.
      - Coarse terms combined as a root sum of squares with OTA1's offset (0.36 X at 3σ).
-     - Not covered yet: the offset mismatch runs and the model are pending (``offset_bench``, ``model_bench``).
+     - ota1_offset and comp_offset benches with 20 samples at every corner (rows ota1_offset and comp_offset). The model's SAR is pending (``model_bench``).
    * - R7
      - major
      - The comparator had no pd, and from a power-down operating point its latches sat at mid-rail, drawing tens of µA.
@@ -86,9 +86,69 @@ Two more cases were found by reading the plan, without simulation.
      - major
      - The first SAR step had a latest start (80 µs) but no earliest. With two synchroniser stages and a release just before an edge, the step ran from 20 to 40 µs, before a bias that settles in 45 µs at −40 °C, so ve5 − ve1 was far too large and the reading off by about +15 °C with no range_err.
      - init leaves a four-flop synchroniser, so the first step starts 60 to 80 µs after release, and ve1 and ve5 must be settled by 60 µs.
-     - RTL: ``SYNC_STAGES = 4`` in therm_ctrl. early_release bench at every corner (pd released 0.1 µs before an edge): rows early_release_first_step (60 to 80 µs) and early_release_coarse (n within ±1 of floor(X)), the latter missed at ss_cold (+2) by a slow comparator decision and listed in signoff/pending. bias bench row emitters_settled (``ve_settle_us`` at most 60 µs). conversion bench ``first_step_us`` for a release just after an edge.
+     - RTL: ``SYNC_STAGES = 4`` in therm_ctrl. early_release bench at every corner (pd released 0.1 µs before an edge): rows early_release_first_step (60 to 80 µs) and early_release_coarse (n within ±1 of floor(X)), the latter now 0 at every corner. bias bench row emitters_settled (``ve_settle_us`` at most 60 µs). conversion bench ``first_step_us`` for a release just after an edge.
    * - S2
      - major
      - Nothing measured the comparator and OTA1 offsets that decide the coarse code. A 30 mV latch offset at x1 (1.4 X units at 32 °C) gives n = 13 for X = 15.3, outside the fine range, with no range_err.
      - Offsets measured in mismatch block runs at each corner, and the model runs the SAR with them and the fine loop with its real limits.
-     - Not covered yet: pending (``offset_bench``, ``model_bench``).
+     - Offsets measured: ota1_offset and comp_offset benches with 20 samples at every corner (rows ota1_offset, comp_offset). The model that runs the SAR with them is pending (``model_bench``).
+
+Review of the first whole-converter landing
+-------------------------------------------
+
+The landed cells and benches were run again at conditions that CI did not run, and the netlists were read against the kit's model files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - On a machine of the same kind about 2.5 times slower, the conversion transient outran signoff's 30 min time-out, which voids the conversion, wake-up and current rows.
+     - Every long bench has a time-out of three times its run as timed on the machine of the session (conversion 150 min, early_release 30 min). Transient settings were tried on a 640 µs slice of the macro, and none cut the time without changing the bitstream (doc/notes.md), so the runtime item stays open.
+     - conversion and early_release benches timed in the README on the machine of the session; ``conversion_runtime`` in signoff/pending.
+   * - L2
+     - major
+     - At ss_cold with pd released just before an edge, the StrongARM's nfet_01v8 pair was barely on at the kicked-down summing common mode (about 0.65 V) and had not resolved −8 mV when phi2d disturbed the sums, so n = 25 for X = 23.99.
+     - With three-cycle SAR steps on the current cells the miss no longer occurs. The nfet_01v8 pair resolves 1 mV in 16 ns at ss_cold even at the lowest summing common mode (0.61 V after the kick), 411 ns before phi2d. An nfet_01v8_lvt pair was faster, but its larger kick raised the offset past its line, so the pair was kept. A latched StrongARM can still jump to its other state in one time step under the trapezoidal settings of the long runs (doc/notes.md).
+     - comp bench at every corner (row comp_decision, ``decision_margin_ns`` 264, 411 and 214 ns at tt, ss_cold and ff_hot), early_release bench at every corner (row early_release_coarse, 0 at every corner, extracted DAC).
+   * - L3
+     - major
+     - The core's W=2 L=4 unit sources give ΔVBE an error of about 0.57 mV (1σ), which a one-point PTAT trim leaves at about 2.8 °C (3σ) at the ends of the range, against the 3.0 °C row.
+     - Each unit source is three pfet_01v8 W=10 L=20 in series, on a local mirror from vbn so that the 24 pF of gate stays out of the PTAT loop. The core grows from 14 to 43 MOSFETs and from 61 to 4829 µm² of gate area, and draws about 1 µA more at tt.
+     - core bench, 20 samples at every corner: rows core_trim_cold and core_trim_hot (mean ± 3σ within ±0.28 °C against ±0.5); bias bench at every corner for start-up and emitter settling.
+   * - L4
+     - major
+     - At −40 °C the coarse decision's terms came to 0.67 X (3σ) against a 0.5 X budget. Measured here, OTA1's offset at o1 alone is 3.6 mV (1σ), 0.65 X at 3σ with one integration.
+     - Each SAR trial is decided after two integrations (three cycles a step), which halves every offset term in X units.
+     - ota1_offset bench (row ota1_offset, mean ± 3σ within ±0.28 X at ss_cold against ±0.35) and comp_offset bench (row comp_offset, within ±0.23 X at ss_cold against ±0.25), 20 samples at every corner. With the DAC's 0.19 X and 0.13 X of noise the root sum of squares is 0.43 X. The model's SAR with these offsets is not built yet (``model_bench``).
+   * - L5
+     - major
+     - The kit's MIM mismatch (0.36 % a unit) is six times what the plan assumed, and the kit's ngspice PNPs draw no mismatch at all.
+     - DAC budget line of 0.3 °C after trim. The core's mismatch bench says plainly that the PNPs are not varied. Applying the PNPs' mismatch in the model is left to the model bench.
+     - dac bench, 20 samples at every corner on the extracted DAC (rows dac_trim_cold and dac_trim_hot, mean ± 3σ within ±0.056 °C against ±0.3); core bench's ``emitter_trim_*`` figures. Note that the combined models that signoff simulates do draw mismatch for both devices: 0.47 %·µm for cap_mim_m3_1 (0.06 % a unit) and 2.5 % of BF and 0.22 % of IS for the PNPs, which alone give 1.3 °C (3σ) after trim at −40 °C. The 2.8 %·µm figure and the undrawn PNP statistics belong to the kit's separate ngspice model files. The model bench is not built yet (``model_bench``).
+   * - L6
+     - minor
+     - If vddd ramps with pd low, the controller's flops may start anywhere and a conversion can run at once with no range_err.
+     - Not in this stage of work.
+     - Not covered yet: reset test and logic bench pending (``reset_bench``, ``logic_bench``).
+   * - L7
+     - minor
+     - A pd release on the falling clock edge, when phi2 and strobe start, was run nowhere.
+     - Run once at every corner. It passed, so it is not kept as a bench: the first SAR step came 70.0 µs after the release and n − floor(X) was 0, +1 and 0 at tt, ss_cold and ff_hot.
+     - a copy of the early-release deck with the release on the falling edge at 50 µs, run with ``signoff sim`` at the three corners outside CI (schematic DAC), recorded in doc/notes.md.
+   * - L8
+     - minor
+     - A tag may run its logic at 1.62 V while vdda is at 1.98 V, so lo, hi and the integrator controls reach vdda gates 0.36 V below their supply.
+     - None needed. The whole macro was run through its SAR with vddd at 1.62 V and vdda at 1.98 V, and the reverse, at the fast-hot, slow-cold and typical processes. The coarse code stayed within the guard range, and the vdda current was at most 3.5 nA in power-down and 16.6 µA through the SAR.
+     - early_release bench on a scratch configuration of crossed supplies, run with ``signoff sim`` outside CI (extracted DAC), in the README's crossed-corner table.
+   * - L9
+     - minor
+     - int1 and int2 carry bench fixtures (0 V probe sources, 0 A injection sources, pin inductors) that LVS will refuse once they are drawn.
+     - They stay while the cells are schematic. Only the DAC is drawn, and it carries none.
+     - Not covered yet: neither cell is drawn.

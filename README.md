@@ -2,14 +2,14 @@
 
 seaglass-therm is a temperature-to-digital converter macro for a passive RFID tag on SKY130, running from 1.62 to 1.98 V over −40 to 85 °C. It converts the ratio X = VBE/ΔVBE of two substrate PNPs biased at 1:5 with a zoom ADC. A five-step SAR coarse conversion finds n = floor(X), and a second-order incremental delta-sigma loop then resolves X between n − 1 and n + 2. The host turns X into temperature with T = A·α/(X + α) + B, trimming A once per part at 27 °C. The macro has a power-down pin and wakes to a running conversion within 100 µs.
 
-Every analog block is hand-written SPICE at transistor level on the kit's devices, and the control logic is SystemVerilog, cosimulated in ngspice through d_cosim and Verilator.
+Every analog block is hand-written SPICE at transistor level on the kit's devices, and the control logic is SystemVerilog, cosimulated in ngspice through d_cosim and Verilator. The capacitor DAC and its switches are drawn by a gdstk script (layout/therm_dac.py), signed off in Magic and KLayout DRC and netgen LVS by signoff/therm_dac.toml, and every bench runs its extracted netlist.
 
 ## Block diagram
 
 ```
  clk ──► therm_phases ──► phi1 phi1d phi2 phi2d strobe ─────────────────────────┐
  pd ───► every analog block, and therm_ctrl's asynchronous clear                 │
- therm_bias ── vbp vbpc vbn vbnc vcm ──► core, int1, int2                        │
+ therm_bias ── vbp vbpc vbn vbnc vcm sense ──► core, int1, int2                  │
  therm_core ── ve1 ve5 ──► therm_dac ── topp topn ──► therm_int1 ── o1p o1n ──► therm_int2 ── sump sumn ──► therm_comp ── bs
                                ▲ lo[30:1] hi[30:1]        ▲ rst1 init              ▲ rst2 bypass init                  │
                                └──────────── therm_ctrl (SystemVerilog, on vddd) ◄─────────────────────────────────────┘
@@ -19,8 +19,8 @@ Every analog block is hand-written SPICE at transistor level on the kit's device
 | Cell | File | What it is |
 |---|---|---|
 | therm_bias | spice/therm_bias.spice | ΔVBE/R PTAT source (PNPs 1:8, res_high_po) with an NMOS-input opamp, start-up and power-down; 0.5 µA unit at tt |
-| therm_core | spice/therm_core.spice | two pnp_05v5 W3p40L3p40 fed by six matched cascoded 0.5 µA sources (1 to ve1, 5 to ve5), with decoupling |
-| therm_dac | spice/therm_dac.spice | 62 cap_mim_m3_1 units of 120 fF with transmission-gate bottom-plate switches |
+| therm_core | spice/therm_core.spice | two pnp_05v5 W3p40L3p40 fed by six matched cascoded sources (1 to ve1, 5 to ve5), each three pfet_01v8 W=10 L=20 in series on a local mirror from vbn, with decoupling |
+| therm_dac | spice/therm_dac.spice | 62 cap_mim_m3_1 units of 120 fF with transmission-gate bottom-plate switches (nfet_01v8_lvt and pfet_01v8), drawn by layout/therm_dac.py |
 | therm_dac_sel | spice/therm_dac_sel.spice | per-unit select gates of the DAC, a_i = !(phi2d & (lo_i \| (hi_i & bs))) and its complement b_i |
 | therm_int1 | spice/therm_int1.spice | telescopic OTA with SC CMFB as a correlated-double-sampling integrator, Cint of four units a side |
 | therm_int2 | spice/therm_int2.spice | half-current OTA integrator and the feed-forward network that puts x1 + x2 on the comparator |
@@ -38,7 +38,7 @@ After pd falls, init leaves a four-flop synchroniser, so the first SAR step star
 
 X = n − 1 + 3·Σ w_j·bit_j, with w_j = (N − j + 1) / (N(N + 1)/2)
 
-for N fine bits, the first bit weighing most, and converts X with α = 15.20, A = 642.13 K and B = −289.00 °C (seaglass_therm/constants.py, fitted from the typical VBE(T) sweep of therm_bias and therm_core with a residual of 0.03 °C). An error δX is worth δT = δX·A·α/(X + α)², about 10 °C per unit of X at 27 °C.
+for N fine bits, the first bit weighing most, and converts X with α = 15.19, A = 642.26 K and B = −288.93 °C (seaglass_therm/constants.py, fitted from the typical VBE(T) sweep of therm_bias and therm_core with a residual of 0.03 °C). An error δX is worth δT = δX·A·α/(X + α)², about 10 °C per unit of X at 27 °C.
 
 | Controller port | Direction | Meaning |
 |---|---|---|
@@ -56,45 +56,82 @@ for N fine bits, the first bit weighing most, and converts X with α = 15.20, A 
 
 ## Results
 
-All figures below come from the schematic (no block is drawn yet), each from `signoff sim signoff/seaglass_therm.toml BENCH --corner CORNER` with the bench and corner named in the table. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C) and ff_hot (ff, 1.98 V, 85 °C). Rows of the specification that need the model, the logic's bench, the reset test, the flow or the DAC layout are not built yet and stand in signoff/pending.
+The figures below come from the schematics of every cell except therm_dac, which is drawn and simulated as extracted by signoff (capacitance only). Each names the bench run with `signoff sim signoff/seaglass_therm.toml BENCH --corner tt,ss_cold,ff_hot` on the machine of this session, and the mismatch rows ran with `--samples 20`. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low). Rows that need the model, the logic's bench, the reset test or the flow are not built yet and stand in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_typical: X error from code and bitstream, °C | ≤ 0.3 | 0.0055 | n/a | n/a | conversion |
-| conversion: X error, °C | ≤ 0.3 | 0.0055 | 0.0098 | 0.0048 | conversion |
+| conversion_typical: X error from code and bitstream, °C | ≤ 0.3 | 0.0086 | n/a | n/a | conversion |
+| conversion: X error, °C | ≤ 0.3 | 0.0086 | 0.0000 | 0.0067 | conversion |
 | wake_up, µs | ≤ 100 | 79.9 | 79.9 | 79.9 | conversion |
-| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.68 | 1.35 | 2.98 | conversion |
-| active_current on vdda, µA | ≤ 25 at tt | 10.77 | 7.06 | 15.03 | conversion |
-| ota1_phase_margin, ° | ≥ 60 | 89.6 | 102.2 | 89.6 | ota1 |
-| ota1_cm_phase_margin, ° | ≥ 45 | 92.0 | 110.1 | 91.3 | ota1 |
-| ota2_phase_margin, ° | ≥ 45 | 79.6 | 80.7 | 78.8 | ota2 |
-| ota2_cm_phase_margin, ° | ≥ 45 | 77.1 | 75.0 | 78.7 | ota2 |
-| bias_phase_margin, ° | ≥ 45 | 63.6 | 69.0 | 60.3 | bias |
-| bias_startup, µs | ≤ 50 | 11.7 | 14.6 | 10.2 | bias |
+| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.69 | 1.36 | 2.99 | conversion |
+| active_current on vdda, µA | ≤ 25 at tt | 11.87 | 7.78 | 16.56 | conversion |
+| ota1_phase_margin, ° | ≥ 60 | 89.6 | 91.4 | 89.6 | ota1 |
+| ota1_cm_phase_margin, ° | ≥ 45 | 92.1 | 107.6 | 91.3 | ota1 |
+| ota2_phase_margin, ° | ≥ 45 | 79.6 | 80.8 | 78.8 | ota2 |
+| ota2_cm_phase_margin, ° | ≥ 45 | 77.1 | 75.1 | 78.7 | ota2 |
+| bias_phase_margin, ° | ≥ 45 | 67.9 | 72.5 | 64.9 | bias |
+| bias_startup, µs | ≤ 50 | 26.4 | 31.3 | 21.1 | bias |
 | early_release_first_step (project row), µs | 60 to 80 | 60.1 | 60.1 | 60.1 | early_release |
-| early_release_coarse (project row), n − floor(X) | −1 to +1 | 0 | **+2, missed** | 0 | early_release |
-| emitters_settled (project row): ve1 and ve5 within 0.1 % after pd release, µs | ≤ 60 | 4.4 | 10.2 | 3.6 | bias |
+| early_release_coarse (project row), n − floor(X) | −1 to +1 | 0 | 0 | 0 | early_release |
+| emitters_settled (project row): ve1 and ve5 within 0.1 % after pd release, µs | ≤ 60 | 17.3 | 18.3 | 16.9 | bias |
+| comp_decision (project row): strobe-to-phi2d time left after the slowest decision, ns | ≥ 0 | 263.7 | 410.9 | 214.3 | comp |
+| ota1_offset (project row): int1's offset at o1 after two integrations, X, mean ± 3σ | ±0.35 | −0.21 to 0.20 | −0.28 to 0.25 | −0.18 to 0.17 | ota1_offset |
+| comp_offset (project row): comparator offset referred to x1, X, mean ± 3σ | ±0.25 | −0.16 to 0.19 | −0.20 to 0.23 | −0.14 to 0.17 | comp_offset |
+| core_trim_cold (project row): error at −40 °C after trim from the 1:5 ratio, °C, mean ± 3σ | ±0.5 | −0.25 to 0.21 | −0.28 to 0.23 | −0.23 to 0.19 | core |
+| core_trim_hot (project row): the same at 85 °C, °C, mean ± 3σ | ±0.5 | −0.18 to 0.21 | −0.19 to 0.23 | −0.16 to 0.19 | core |
+| dac_trim_cold (project row): error at −40 °C after trim from the unit charges, °C, mean ± 3σ | ±0.3 | −0.027 to 0.034 | −0.027 to 0.034 | −0.027 to 0.035 | dac (extracted) |
+| dac_trim_hot (project row): the same at 85 °C, °C, mean ± 3σ | ±0.3 | −0.047 to 0.056 | −0.046 to 0.055 | −0.047 to 0.056 | dac (extracted) |
+| dac_systematic (signoff/therm_dac.toml): error after trim from the drawn array, no mismatch, °C | ≤ 0.03 | 0.0012 | 0.0013 | 0.0011 | dac (extracted) |
 
-The miss at ss_cold is a comparator that has not resolved an 8 mV input when the summing nodes are reset at phi2d, about 400 ns after the strobe; it is described in doc/notes.md and stands in signoff/pending.
+The three comparator figures, the OTA figures, bias and core come from runs of those benches made while the other cells were final. The offsets in X units use ΔVBE at the corner's temperature, which is what x1 moves by per unit of X after the two integrations of a SAR step. Together with the DAC's 0.19 X and 0.13 X of noise, the coarse decision's terms add up to 0.43 X at ss_cold (root sum of squares of the larger sides), inside the 0.5 X budget and the 0.7 X that the guard units tolerate. The mismatch rows ran at the three corners with `signoff sim signoff/seaglass_therm.toml ota1_offset comp_offset core dac --samples 20`.
+
+The signoff models draw mismatch for the substrate PNPs too (2.5 % of BF and 0.22 % of IS, 1σ) and 0.47 %·µm for cap_mim_m3_1, about 0.06 % for a unit. The PNPs alone leave 1.3 °C at −40 °C and 1.0 °C at 85 °C (3σ) after the trim (core bench, `emitter_trim_*`). The core rows hold the current-ratio share alone, which is what the core's budget line covers.
 
 Figures printed for information by the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| X from code and bitstream (x_code) | 15.690 | 23.989 | 10.887 | conversion |
-| coarse_error, n − floor(X) (X = 23.99 at ss_cold, so n = 24 is within the guard range) | 0 | +1 | 0 | conversion |
-| int1 peak swing, mV differential | 74.5 | 66.1 | 86.4 | conversion |
-| int2 peak swing, mV differential | 138.8 | 201.8 | 157.5 | conversion |
-| bs in power-down, V | 0.000 | 0.000 | 0.000 | conversion |
-| OTA1 DC gain, dB | 77.1 | 75.7 | 71.3 | ota1 |
-| OTA2 DC gain, dB | 76.4 | 74.6 | 73.3 | ota2 |
-| output common mode at the AC operating point, mV (ota1 / ota2) | 769 / 783 | 770 / 779 | 771 / 792 | ota1, ota2 |
+| X from code and bitstream (x_code) | 15.693 | 23.983 | 10.894 | conversion |
+| coarse_error, n − floor(X) | 0 | +1 (X = 23.983, within the guard range) | 0 | conversion |
+| int1 peak swing, mV differential | 75.6 | 79.7 | 67.3 | conversion |
+| int2 peak swing, mV differential | 142.0 | 173.7 | 137.2 | conversion |
+| OTA1 DC gain, dB | 77.1 | 75.7 | 70.9 | ota1 |
 | least VDS − VDSAT in the PTAT loop, mV | 131.7 | 119.9 | 50.9 | bias |
-| PTAT unit current, µA | 0.502 | 0.327 | 0.699 | bias |
+| least VDS − VDSAT in the core's sources and cascodes, mV | 319.6 | 154.9 | 363.1 | bias |
+| vdda current of bias and core, µA | 6.61 | 4.28 | 9.24 | bias |
+| σ of ΔVBE at 27 °C over 20 samples, mV | 0.113 | 0.107 | 0.121 | core |
+| decision time for 1 mV at the lowest summing common mode, ns | 11.0 | 15.7 | 8.8 | comp |
+| worst unit charge error over 20 samples, % | 0.136 | 0.131 | 0.140 | dac (extracted) |
 
-The macro holds 832 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac 548, therm_int2 78, therm_int1 62, therm_phases 48, therm_comp 37, therm_bias 29, therm_core 14 and the controller's four vddd output buffers 16.
+The DAC array is 15,972 µm² (therm_dac.area_um2 from signoff's LVS) with 2,450 fF of extracted wiring. The macro holds 863 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac_sel 304, therm_dac 246, therm_int2 78, therm_int1 62, therm_phases 48, therm_core 43, therm_comp 37, therm_bias 29 and the controller's four vddd output buffers 16.
 
-The conversion transient (2.33 ms, 100 fine cycles) took 12 min 45 s at tt, 13 min 20 s at ss_cold and 13 min 10 s at ff_hot, timed by `time signoff sim signoff/seaglass_therm.toml conversion --corner CORNER` with the three corners and three early_release runs sharing the 8 cores. A 2.44 ms version of the same deck took 11 min 9 s at tt with two other runs beside it. Both are over the budget of 10 min a corner. The settings that were tried are in doc/notes.md, and the item stands in signoff/pending. A whole CI run (`.ci/run`) took about 20 min, with signoff running the corners side by side.
+![therm_dac layout](doc/therm_dac_layout.png)
+
+### Crossed corners and supplies
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `signoff sim` on scratch configurations that are not committed (the extracted DAC where it is in the bench, except the OTA runs, which used its schematic). Nothing failed, and no block needed a fix.
+
+| Condition | ota1 pm diff / cm, ° | ota2 pm diff / cm, ° | bias pm, ° / start, µs | core trim 3σ cold / hot, °C | comp margin, ns | early_release: n − floor(X), idd_pd nA, idd_sar µA |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 85 °C | 89.3 / 99.8 | 81.1 / 76.2 | 71.2 / 27.6 | 0.26 / 0.21 | 433.2 | |
+| ff, 1.98 V, −40 °C | 89.5 / 91.1 | 78.4 / 78.0 | 66.0 / 24.8 | 0.21 / 0.18 | 152.8 | |
+| ff, 1.62 V, 85 °C | 89.5 / 92.9 | 79.1 / 78.3 | 67.2 / 22.9 | 0.23 / 0.19 | 327.3 | |
+| ss, 1.62 V, −40 °C, res and cap low | 91.5 / 107.4 | 79.0 / 77.3 | 70.3 / 27.8 | 0.23 / 0.19 | 410.2 | |
+| ff, 1.98 V, 85 °C, res and cap high | 89.7 / 91.5 | 80.6 / 76.5 | 68.2 / 25.0 | 0.24 / 0.20 | 214.6 | |
+| sf, 1.62 V, −40 °C | | | | | 377.9 | 0, 1.31, 8.49 |
+| fs, 1.62 V, −40 °C | | | | | 305.3 | 0, 1.36, 8.79 |
+| sf, 1.98 V, 85 °C | | | | | 248.4 | 0, 3.20, 14.33 |
+| fs, 1.98 V, 85 °C | | | | | 230.9 | 0, 2.97, 14.38 |
+| ff, 85 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 3.51, 16.57 |
+| ss, −40 °C, vdda 1.62 V, vddd 1.98 V | | | | | | 0, 1.38, 7.76 |
+| tt, 27 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 2.48, 12.34 |
+| tt, 27 °C, vdda 1.62 V, vddd 1.98 V | | | | | | +1, 1.38, 11.37 |
+
+A pd release on the falling clock edge, when phi2 and strobe start, was run once at every corner through the SAR (a copy of the early-release deck, schematic DAC): the first step came 70.0 µs after the release, and n − floor(X) was 0, +1 and 0 at tt, ss_cold and ff_hot.
+
+### Run times
+
+The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps and 100 fine cycles) took 67 min 42 s for the three corners run side by side with `signoff sim signoff/seaglass_therm.toml conversion --corner tt,ss_cold,ff_hot -j 3`, while a CI run and other benches shared the 8 cores. ngspice spent 3,969 to 4,053 s in the analysis and about 49 min of CPU time a corner, for 333,000 to 349,000 Newton iterations over about 81,000 time points, a quarter of them rejected. That is far over the budget of 10 min a corner, which stands in signoff/pending (`conversion_runtime`), and the bench's time-out is 150 min, three times the CPU time. The early-release transient (440 µs) took 12 min 21 s for the three corners side by side (about 9 min of CPU a corner), and its time-out is 30 min. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 62 min 8 s and passed, with the three-corner conversion and other benches running beside it for most of that time. The conversion bench sets its length, so CI is about twice the 30 min it aims at.
 
 ## Benches
 
@@ -103,14 +140,22 @@ The conversion transient (2.33 ms, 100 fine cycles) took 12 min 45 s at tt, 13 m
 | bias | benches/bias.sp | therm_bias with therm_core and stand-in loads: start-up from a 10 µs supply ramp and from a pd release (start_us), loop gain of the PTAT opamp by double injection at an in-cell probe (pm_deg), least VDS − VDSAT in the loop (headroom_mv), emitter settling after release (ve_settle_us) |
 | ota1, ota2 | benches/ota1.sp, benches/ota2.sp | the integrator with the real bias, DAC and next stage, clocked; the state at the end of phi1 and of phi2 is pinned and carried into AC, where the differential and common-mode loops are broken at in-cell probes (pm_diff_deg, pm_cm_deg, gain_db, vocm_mv) |
 | conversion | benches/conversion.sp | the whole macro (benches/macro_harness.spice) with the cosimulated controller: power-down with the clock running, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles; benches/conversion_post.py decodes X with the product decoder against VBE/ΔVBE at the sampling instants |
-| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error) |
+| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error, and the vdda current in power-down and through the SAR, idd_pd_na and idd_sar_ua) |
+| ota1_offset | benches/ota1_offset.sp | int1 with bias, core, the DAC at rest and its next stages, clocked through a reset cycle and two integrations of nothing; o1 then holds the offset that CDS leaves at the output (offset_x, in X units of ΔVBE) |
+| comp | benches/comp.sp | therm_comp on the real summing network of therm_int2 in bypass, strobed by therm_phases and loaded like therm_dac_sel; decision time for 1 mV and 0.5 X inputs of both signs at the lowest and highest summing common mode, against the strobe-to-phi2d time (decision_margin_ns) |
+| comp_offset | benches/comp_offset.sp | therm_comp on an equal source impedance, input found by bisection, referred to x1 through the lowest feed-forward gain (offset_x) |
+| core | benches/core.sp | therm_bias and therm_core stepped from 27 °C to −40 and 85 °C; benches/core_post.py gives the error after a one-point trim from the 1:5 current ratio alone (core_trim_cold_degc, core_trim_hot_degc) and with everything varied (emitter_trim_*) |
+| dac | benches/dac.sp | therm_dac (extracted) with the top plates floating; each unit is moved in turn and its charge read; benches/dac_post.py gives the unit errors and the error after a one-point trim at −40 and 85 °C (dac_trim_cold_degc, dac_trim_hot_degc, and trim_error_degc in signoff/therm_dac.toml) |
 
 ## Commands
 
 ```
 make conversion   # one transient conversion at 27 °C typical; prints X from code and bitstream and its error
+make layout       # draws the DAC into build/gds/therm_dac.gds
 make test         # the Python tests, then signoff run on each configuration in signoff/
 ```
+
+`python3 layout/plot.py` renders doc/therm_dac_layout.png from the GDS. gdstk draws the layout and the klayout module renders the picture.
 
 `make tables` builds the gm/ID and inverter-delay tables in build/tables from kit sweeps, and `make constants` refits α, A and B from the typical VBE(T) sweep of therm_bias and therm_core into seaglass_therm/constants.py.
 

@@ -37,7 +37,19 @@ Each design failure met while building the converter, with its cause and the fix
 
 ## Closing the corners
 
-- OTA1's offset at o1 measured 3.6 mV (1σ) over 20 mismatch samples (ota1_offset bench), more than the 2.8 mV expected from the input pair alone, because the loads, cascodes and CDS switches add to it. With one integration a SAR trial sees 0.5·ΔVBE per X unit, so the offset was 0.65 X at 3σ at −40 °C, over the whole coarse budget. Each SAR trial is now decided after two integrations (three cycles a step), which brings it to 0.31 X at ss_cold against the 0.35 X line.
+- OTA1's offset at o1 measured 3.6 mV (1σ) over 20 mismatch samples (ota1_offset bench), more than the 2.8 mV expected from the input pair alone, because the loads, cascodes and CDS switches add to it. With one integration a SAR trial sees 0.5·ΔVBE per X unit, so the offset was 0.65 X at 3σ at −40 °C, over the whole coarse budget. Each SAR trial is now decided after two integrations (three cycles a step), which brings it within ±0.28 X (mean ± 3σ) at ss_cold against the ±0.35 X line.
 - Transient settings for the conversion bench were tried on a 640 µs slice of the whole macro (wake, SAR and ten fine cycles) at tt, with `rusage all`. The reference (trapezoidal, xmu 0.4, reltol 1e-3, KLU) took 84,395 Newton iterations over 20,515 time points, 5,170 of them rejected. trtol = 15 changed nothing at all. abstol = 1e-10 with vntol = 1e-5 saved 3 % of the iterations and 7 % of the time, but two bits of the bitstream came out different, so it was dropped. The step is held near 30 ns on average by the phase and controller edges of every cycle.
 - A pd release on the falling clock edge, when phi2 and strobe start, was run once at every corner (a copy of the early-release deck with the release moved to 50 µs, not kept as a bench). The first SAR step came 70.0 µs after the release at every corner, and the coarse code was 15 for X = 15.69 at tt, 24 for X = 23.98 at ss_cold and 10 for X = 10.90 at ff_hot, within the guard range everywhere.
 - A first run of that case at tt, made while an lvt-input comparator was being tried, read n = 13 for X = 15.69. The sums held +33.7 mV after the strobe and bs still went low about 300 ns later, as phi2d reset the sums. The comparator had resolved the same input in tens of ns in its own bench, so this is taken to be the latch jumping to its other state in the solver, as described under therm_comp. It did not occur with the nfet_01v8 pair that was kept.
+- The early-release miss at ss_cold (n = 25 for X = 23.99) did not come back once the SAR took three cycles a step: n = 23, with every trial resolved within 16 ns. In records of that case a fully latched StrongARM (outputs at the rails for 280 ns) flipped in one 4 ns time step 305 ns after the strobe, with no change at its inputs, and bs followed. A −1.4 mV decision at ff_hot flipped the same way after 212 ns. This is the solution jump seen before with device bypass, now under the trapezoidal settings of the long runs. It has not hit a decision that the SAR or the fine loop reads in the runs since, and it is not fixed.
+- At the lowest summing common mode of the records (0.79 V before the strobe), the strobe's kick pulls the sums to 0.61 V at ss_cold, and the nfet_01v8 W=16 L=1 pair still resolves 1 mV in 16 ns, 411 ns before phi2d. An nfet_01v8_lvt pair (W=20 L=1) resolved in 12 ns but pulled the sums down to 0.53 V, and the feed-forward capacitors' mismatch turned the larger kick into offset (1.56 to 2.22 mV σ, 0.23 to 0.31 X at 3σ at ss_cold, over the 0.25 X line). The nfet_01v8 pair was kept.
+- An offset search through therm_int2, with int1's common mode 0.14 V below vcm to put the sums at 0.84 V, read about 3.4 mV more σ at x1 than the comparator alone. The comparator's offset bench therefore drives it through an equal source impedance, and the summing network's own share is still to be traced.
+- At ss_cold the emitters sit at 0.79 to 0.82 V, so the W=0.42 L=0.15 nfet_01v8 switches had about 6 Mohm of on-resistance and the PMOS half of each transmission gate was off. In mismatch samples some plates were still settling at the end of the 9.8 µs integration, units were off by up to 7.5 %, and dac_trim_hot read 0.27 °C (3σ). The switch NMOS are now nfet_01v8_lvt of the same size (160 kohm at ss_cold), drawn under an lvtn band along each switch row, and the worst unit error is 0.14 % at every corner. With the old switches ota1's phase margin at ss_cold read 124°, because the DAC's bottom plates floated. With switches that conduct it reads 91°.
+- With the a and b lines off-centre in each layout tile, the extraction coupled them to the top plates by 0.04 to 0.07 fF, and the difference put up to 0.13 % of a unit's charge on the top plates whenever the unit switched. A met4 band on vss over every switch strip, and each unit's a/b pair mirrored about the tile's centre line, brought this below 0.01 %.
+- Magic flags via4 stacked over the top plate's via3 as a MiM contact width error. The via3 array leaves the via4 column free.
+- Reading a unit's charge by integrating the current of a held top plate drifted by 1.5 % across the units, even on the schematic, and the waveforms stored at 0.75 V lost precision. The DAC bench lets the top plates float near 0 V and reads the settled shifts.
+- With the extracted DAC, ota1's phi1 operating point (the clocks frozen in phi1 and the ports pinned to their transient values) failed to converge at tt, as it did on the schematic at ff, −40 °C and at ss with low passives, and the secant on the tail gate then ran away (pin errors of 324 to 729 mV). The phi1 search now starts from the shift found in phi2 instead of from zero, and every pin error is below 0.002 mV.
+- The W=2 L=4 core sources left 1.9 % (1σ) of 1:5 ratio error, 2.3 °C (3σ) after trim at −40 °C. Each unit is now three W=10 L=20 pfet_01v8 in series (the kit's bins stop at L=20) on a local mirror from vbn, which gives 0.28 °C at worst. The bottom device of a stack carries half of its Vt sensitivity.
+- The local mirror's 24 pF of gate, parked at vdda or pulled up by a supply ramp with pd low, had to fall 1.3 V on 1 µA of sink current, and the ramp start took 38.6 µs at tt and 50.4 µs at ss_cold. vbl is now held at vss, with the cascodes off, while pd or the bias's sense node is high, and it rises on the reference current.
+- At −40 °C with mismatch, a fresh operating point of bias and core failed Newton, gmin and source stepping for one seed in four, and ngspice fell back to a transient operating point that had not settled (vbl 0.437 V for 0.247 V). The bias bench sets itl1 = 500. The core bench steps once from 27 °C to each end with itl1 = itl2 = 500 (no failure in 40 seeds), and its post script fails any run whose log shows a transient operating point.
+- The combined models that signoff simulates vary the substrate PNPs (2.5 % of BF and 0.22 % of IS, 1σ) and draw 0.47 %·µm for cap_mim_m3_1. This contradicts the belief that the kit's PNPs draw no mismatch and that a MIM unit has 0.36 %, which come from the kit's separate ngspice model files. The PNPs alone leave 1.3 °C cold and 1.0 °C hot (3σ) after trim, which only larger PNPs can reduce.
