@@ -1,8 +1,8 @@
 // Conversion control of the seaglass-therm zoom ADC.
 // After power-down the controller waits for init to leave its four-flop
 // synchroniser, then runs a five-step SAR that finds n = floor(VBE/dVBE), and
-// then fine_cycles cycles of the second-order
-// incremental loop with lo = n-1 and hi = n+2, handing out one bit a cycle.
+// then fine_cycles cycles of the second-order incremental loop with lo = n-1
+// and hi = n+2, handing out one bit a cycle.
 // Each SAR step takes three cycles: int1 is reset and integrates the trial
 // twice, so the comparator decides on twice the signal against the same
 // offsets. pd clears everything asynchronously; all outputs change on the
