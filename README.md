@@ -131,7 +131,7 @@ A pd release on the falling clock edge, when phi2 and strobe start, was run once
 
 ### Run times
 
-The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps and 100 fine cycles) took 67 min 42 s for the three corners run side by side with `signoff sim signoff/seaglass_therm.toml conversion --corner tt,ss_cold,ff_hot -j 3`, while a CI run and other benches shared the 8 cores. ngspice spent 3,969 to 4,053 s in the analysis and about 49 min of CPU time a corner, for 333,000 to 349,000 Newton iterations over about 81,000 time points, a quarter of them rejected. That is far over the budget of 10 min a corner, which stands in signoff/pending (`conversion_runtime`), and the bench's time-out is 150 min, three times the CPU time. The early-release transient (440 µs) took 12 min 21 s for the three corners side by side (about 9 min of CPU a corner), and its time-out is 30 min. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 62 min 8 s and passed, with the three-corner conversion and other benches running beside it for most of that time. The conversion bench sets its length, so CI is about twice the 30 min it aims at.
+The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps and 100 fine cycles) took 67 min 42 s for the three corners run side by side with `signoff sim signoff/seaglass_therm.toml conversion --corner tt,ss_cold,ff_hot -j 3`, while a CI run and other benches shared the 8 cores. ngspice spent 3,969 to 4,053 s in the analysis and about 49 min of CPU time a corner, for 333,000 to 349,000 Newton iterations over about 81,000 time points, a quarter of them rejected. That is far over the budget of 10 min a corner, which stands in signoff/pending (`conversion_runtime`), and the bench's time-out is 150 min, three times the CPU time. The early-release transient (440 µs) took 12 min 21 s for the three corners side by side (about 9 min of CPU a corner), and its time-out is 30 min. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) took 45 min 18 s and passed with nothing else on the machine, and an earlier one took 62 min 8 s with the three-corner conversion and other benches running beside it. The conversion bench sets its length, so CI is half as long again as the 30 min it aims at.
 
 ## Benches
 
