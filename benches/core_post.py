@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from seaglass_therm.decoder import trimmed_celsius  # noqa: E402
-from seaglass_therm.measure import BOLTZMANN_OVER_Q, WaveformError  # noqa: E402
+from seaglass_therm.measure import BOLTZMANN_OVER_Q, WaveformError, read_table  # noqa: E402
 
 TRIM_CELSIUS = 27.0
 COLD_CELSIUS = -40.0
@@ -24,15 +24,13 @@ class Point:
 
     def __init__(self, run_dir, name, celsius):
         path = os.path.join(run_dir, f"core_{name}.txt")
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-        if header != COLUMNS or rows.shape[1] != len(COLUMNS):
+        table = read_table(path)
+        if list(table) != COLUMNS:
             raise WaveformError(f"{path} does not hold {' '.join(COLUMNS)}")
-        match = np.nonzero(np.isclose(rows[:, 0], celsius))[0]
+        match = np.nonzero(np.isclose(table["temp-sweep"], celsius))[0]
         if len(match) != 1:
             raise WaveformError(f"{path} has no single point at {celsius} C")
-        _, self.vbe, self.dvbe, current1, current5 = rows[match[0]]
+        self.vbe, self.dvbe, current1, current5 = (table[column][match[0]] for column in COLUMNS[1:])
         thermal = BOLTZMANN_OVER_Q * (celsius + 273.15)
         if abs(self.dvbe / (thermal * math.log(5)) - 1) > DVBE_TOLERANCE:
             raise WaveformError(f"dVBE {self.dvbe * 1e3:.2f} mV at {celsius} C is far from VT ln 5")
@@ -70,6 +68,7 @@ def main():
         exact = trimmed_celsius(point.x_exact(), trim.x_exact(), TRIM_CELSIUS) - celsius
         print(f"core_trim_{name}_degc = {everything - exact:.5f}")
         print(f"emitter_trim_{name}_degc = {everything:.5f}")
+
 
 if __name__ == "__main__":
     main()
