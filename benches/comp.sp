@@ -88,15 +88,17 @@ alterparam o1_cm_low_sum = $&o1_low
 alterparam o1_cm_high_sum = $&o1_high
 reset
 
-tran 1n 192u 0 200n
+tran 1n 211u 0 200n
 let vdiff = v(sump) - v(sumn)
 let vsum = (v(sump) + v(sumn)) / 2
 meas tran supply find v(vdda) at=1u
 let half = supply / 2
 let worst = 0
 let window = 1
+let to_phi2d = 1
 
-* eight decisions, the first at the strobe of 50 us, expected bs after each
+* eight decisions, the first at the strobe of 50 us, with the bs expected at the
+* strobe's end and still at the end of the period
 let expect = vector(8)
 let expect[0] = 1
 let expect[1] = 0
@@ -115,6 +117,7 @@ let k = 0
 while k < 8
   let start = 49u + 20u * k
   meas tran t_strobe when v(strobe)=$&half rise=1 td=$&start
+  meas tran t_strobe_end when v(strobe)=$&half fall=1 td=$&t_strobe
   meas tran t_phi2d when v(phi2d)=$&half rise=1 td=$&start
   let before = t_strobe - 10n
   meas tran v_held find v(vdiff) at=$&before
@@ -123,16 +126,24 @@ while k < 8
   meas tran cm_after find v(vsum) at=$&after
   let cm[k] = cm_held
   let cm_kicked[k] = cm_after
-  meas tran bs_after find v(bs) at=$&t_phi2d
+  meas tran bs_after find v(bs) at=$&t_strobe_end
+  let held_until = t_strobe + 19.9u
+  meas tran bs_held find v(bs) at=$&held_until
   let t_bs = 1
   meas tran t_bs when v(bs)=$&half cross=1 td=$&t_strobe
   let delay[k] = t_bs - t_strobe
   if (bs_after > half) ne expect[k]
     let delay[k] = 1
   end
+  if (bs_held > half) ne expect[k]
+    let delay[k] = 1
+  end
   let vin[k] = v_held
-  if t_phi2d - t_strobe < window
-    let window = t_phi2d - t_strobe
+  if t_strobe_end - t_strobe < window
+    let window = t_strobe_end - t_strobe
+  end
+  if t_phi2d - t_strobe < to_phi2d
+    let to_phi2d = t_phi2d - t_strobe
   end
   if delay[k] > worst
     let worst = delay[k]
@@ -142,7 +153,8 @@ end
 
 let gain = vin[2] / (0.5 * v(dvbe)[0])
 let margin = (window - worst) * 1e9
-let strobe_to_phi2d = window * 1e9
+let strobe_ns = window * 1e9
+let strobe_to_phi2d = to_phi2d * 1e9
 let low_1mv_pos = delay[0] * 1e9
 let low_1mv_neg = delay[1] * 1e9
 let low_half_x_pos = delay[2] * 1e9
@@ -154,6 +166,7 @@ let high_half_x_neg = delay[7] * 1e9
 let vin_1mv = vin[0] * 1e3
 let vin_half_x = vin[2] * 1e3
 echo "decision_margin_ns = $&margin"
+echo "strobe_ns = $&strobe_ns"
 echo "strobe_to_phi2d_ns = $&strobe_to_phi2d"
 echo "low_1mv_pos_ns = $&low_1mv_pos"
 echo "low_1mv_neg_ns = $&low_1mv_neg"

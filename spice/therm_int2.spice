@@ -94,8 +94,8 @@ XS5PP ffap phi2db o1n vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1
 XS5N ffan phi2d o1p vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS5NP ffan phi2db o1p vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The sums are released at phi2d, after the strobe has fallen, so that the
-* comparator's precharge kick goes into vcm and not onto the held sum.
+* The sums are reset at phi2d, after the strobe has fallen, so the comparator is
+* back in reset while they move.
 XS6P sump phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS6N sumn phi2d vcm vss sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -1,5 +1,5 @@
 * therm_phases
-* Sign: phi1 follows clk high, phi2 clk low, strobe high while clk is low.
+* Sign: phi1 follows clk high, phi2 clk low, strobe high for the first 53 to 112 ns of clk low.
 
 .subckt therm_phases vdda vss pd clk phi1 phi1d phi2 phi2d strobe
 
@@ -31,11 +31,25 @@ XM2f phi2b pdb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.121
 XM2n phi2 phi2b vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2p phi2 phi2b vdda vdda sky130_fd_pr__pfet_01v8_hvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* strobe window
+* The strobe ends 53 ns (ff_hot) to 112 ns (ss_cold) after it rises, well after the
+* slowest decision and long before phi2d resets the sums. The StrongARM is then back in
+* reset, which has a single state, and the SR latch holds bs for the rest of the period.
+XMwn wramp clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwp wramp clk vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-up sets the window
+XMwc vss wramp vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMxn wmid wramp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMxp wmid wramp vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMyn wend wmid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMyp wend wmid vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * strobe
 XMsa strobe clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb strobe pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMse strobe wend vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsc ns pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsd strobe clk ns vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsf nt wend ns vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd strobe clk nt vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phi1 delay line
 * Starved L=16 and L=6 stages into a 210 fF gate cap give at least 80 ns a stage at ff.
