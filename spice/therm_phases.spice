@@ -1,5 +1,5 @@
 * therm_phases
-* Sign: phi1 follows clk high, phi2 clk low, strobe high for the first 53 to 112 ns of clk low.
+* Sign: phi1 follows clk high, phi2 clk low, strobe high for the first 56 to 120 ns of clk low.
 
 .subckt therm_phases vdda vss pd clk phi1 phi1d phi2 phi2d strobe
 
@@ -32,11 +32,15 @@ XM2n phi2 phi2b vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=
 XM2p phi2 phi2b vdda vdda sky130_fd_pr__pfet_01v8_hvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * strobe window
-* The strobe ends 53 ns (ff_hot) to 112 ns (ss_cold) after it rises, well after the
+* The strobe ends 56 ns (ff_hot) to 120 ns (ss_cold) after it rises, well after the
 * slowest decision and long before phi2d resets the sums. The StrongARM is then back in
 * reset, which has a single state, and the SR latch holds bs for the rest of the period.
+* The ramp is held low in pd, because its gate cap toggling with the clock would
+* draw about 20 nA there.
 XMwn wramp clk vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMwp wramp clk vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-up sets the window
+XMwd wramp pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwg nw pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwp wramp clk nw vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved pull-up sets the window
 XMwc vss wramp vss vss sky130_fd_pr__nfet_01v8 W=5 L=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMxn wmid wramp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMxp wmid wramp vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
