@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/vlng/therm_ctrl_cosim.so
 
-.PHONY: all deps cosim layout tables constants conversion flow test pytest signoff clean
+.PHONY: all deps cosim layout tables constants conversion conversion-corners flow test pytest signoff clean
 
 all: cosim layout
 
@@ -33,6 +33,11 @@ constants:
 
 conversion: deps cosim
 	$(SIGNOFF) sim signoff/seaglass_therm.toml conversion --corner tt
+
+# The conversion bench runs 32 fine cycles at the extremes unless told otherwise.
+conversion-corners: deps cosim
+	CONVERSION_FINE_CYCLES=100 $(SIGNOFF) sim signoff/seaglass_therm.toml conversion \
+		--corner ss_cold,ff_hot -j 2 --out build/conversion-corners
 
 flow:
 	bash flow/run.sh

@@ -19,7 +19,7 @@ cpd pd 0 100f
 
 .control
 save v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
-+ i(vsupa)
++ v(xana.strobe) i(vsupa)
 tran 50n 440u 0 200n
 
 * vdda current in power-down and through the SAR, for the crossed-supply runs
@@ -29,9 +29,12 @@ let idd_pd_na = abs(idd_pd_avg) * 1e9
 let idd_sar_ua = abs(idd_sar_avg) * 1e6
 echo "idd_pd_na = $&idd_pd_na"
 echo "idd_sar_ua = $&idd_sar_ua"
-linearize v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
+
 set wr_singlescale
 set wr_vecnames
+* comparator decisions at the solver's own time points, to locate every crossing of bs
+wrdata early_release_decisions.txt v(clk) v(bs) v(xana.strobe)
+linearize v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
 wrdata early_release.txt v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
 .endc
 .end

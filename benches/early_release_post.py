@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from seaglass_therm.measure import (code_from_bits, crossings, logic, one_crossing,  # noqa: E402
-                                    read_table, sample)
+                                    read_table, sample, stray_changes)
 
 SAR_CYCLES = 15
 PERIOD = 20e-6
@@ -46,6 +46,9 @@ def main():
     print(f"x_true = {x_true:.4f}")
     print(f"x_first_step = {x_first:.4f}")
     print(f"coarse_error = {coarse - math.floor(x_true)}")
+
+    decisions = read_table(os.path.join(run_dir, "early_release_decisions.txt"))
+    print(f"bs_stray = {stray_changes(decisions, float(os.environ['SIGNOFF_VDD']))}")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,10 @@ PERIOD = 20e-6
 PHASE_END = 100e-9
 # Logic levels are read this long after the rising edge that sets them.
 LOGIC_READ = 1e-6
+# bs may change this long after a strobe rise. The comp bench's slowest decision is about
+# 16 ns (ss_cold, 1 mV at the lowest summing common mode), but an input near zero can resolve
+# as late as the strobe's end (120 ns at ss_cold), and the SR latch and bs buffer follow.
+DECISION_WINDOW = 150e-9
 
 
 class WaveformError(ValueError):
@@ -96,6 +100,31 @@ def code_from_bits(levels):
     if len(levels) == 0:
         raise WaveformError("no bits")
     return int("".join(str(int(b)) for b in levels), 2)
+
+
+def stray_changes(wave, vdda):
+    """Changes of the comparator output outside its decision windows.
+
+    A window opens at each rising crossing of the strobe and lasts DECISION_WINDOW. bs may
+    cross half of vdda once in a window. Every other crossing, in a window or outside
+    any, is counted.
+    """
+    for name in ("v(bs)", "v(xana.strobe)"):
+        if name not in wave:
+            raise WaveformError(f"the record holds no {name}")
+    time = wave["time"]
+    half = vdda / 2
+    strobes = crossings(time, wave["v(xana.strobe)"], half, rising=True)
+    if strobes.size == 0:
+        raise WaveformError("the strobe never rises")
+
+    bs = wave["v(bs)"]
+    changes = np.concatenate([crossings(time, bs, half, rising=True),
+                              crossings(time, bs, half, rising=False)])
+    latest = np.searchsorted(strobes, changes, side="right") - 1
+    inside = (latest >= 0) & (changes - strobes[np.maximum(latest, 0)] <= DECISION_WINDOW)
+    decisions = np.unique(latest[inside]).size
+    return int(changes.size - decisions)
 
 
 @dataclass

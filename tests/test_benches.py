@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "macro_harness.spice"
 
 
-def load_agreement():
-    spec = importlib.util.spec_from_file_location("agreement", ROOT / "benches" / "agreement.py")
+def load_conversion():
+    spec = importlib.util.spec_from_file_location("conversion", ROOT / "benches" / "conversion.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -51,14 +51,35 @@ def test_controller_takes_fine_cycles_most_significant_first():
     assert inputs == [f"d_fc{bit}" for bit in range(10, -1, -1)] + ["d_bs", "d_pd", "d_clk"]
 
 
-def test_agreement_deck_is_self_contained():
-    agreement = load_agreement()
-    deck = agreement.deck_text("/run/header.spice", "/run/cells.spice")
-    assert deck.splitlines()[0].startswith("seaglass-therm agreement")
+def test_conversion_deck_is_self_contained():
+    conversion = load_conversion()
+    deck = conversion.deck_text("/run/header.spice", "/run/cells.spice", 100)
+    assert deck.splitlines()[0].startswith("seaglass-therm conversion")
     assert ".include /run/header.spice" in deck
     assert ".include /run/cells.spice" in deck
     assert "$ROOT" not in deck
-    assert f".param fine_cycles = {agreement.FINE_CYCLES}" in deck
-    # wake, SAR and fine cycles, then 10 us after done
-    assert agreement.STOP == pytest.approx(1050e-6)
-    assert "tran 50n 1050.0u 0 200n" in deck
+    assert ".param fine_cycles = 100" in deck
+    # pd released 0.1 us after the edge at 40 us, then wake, SAR and fine cycles and 10 us after done
+    assert "pwl(0 {vddd} 40.100u {vddd} 40.105u 0)" in deck
+    assert "tran 50n 2430.000u 0 200n" in deck
+    assert "avg i(vsupa) from=440.000u to=2420.000u" in deck
+
+
+def test_conversion_follows_its_fine_cycles():
+    conversion = load_conversion()
+    deck = conversion.deck_text("/run/header.spice", "/run/cells.spice", 32)
+    assert ".param fine_cycles = 32" in deck
+    assert "tran 50n 1070.000u 0 200n" in deck
+    assert "avg i(vsupa) from=440.000u to=1060.000u" in deck
+
+
+def test_conversion_cycles_by_corner(monkeypatch):
+    conversion = load_conversion()
+    monkeypatch.delenv(conversion.CYCLES_VARIABLE, raising=False)
+    assert [conversion.fine_cycles(corner) for corner in ("tt", "ss_cold", "ff_hot")] == [100, 32, 32]
+    monkeypatch.setenv(conversion.CYCLES_VARIABLE, "100")
+    assert conversion.fine_cycles("ss_cold") == 100
+    for garbled in ("1", "2048", "3.5", "x"):
+        monkeypatch.setenv(conversion.CYCLES_VARIABLE, garbled)
+        with pytest.raises(conversion.ConversionError):
+            conversion.fine_cycles("tt")

@@ -4,7 +4,7 @@ import pytest
 from seaglass_therm.decoder import decode_x
 from seaglass_therm.measure import (WaveformError, code_from_bits, crossings, logic, one_crossing,
                                     peak_abs, read_conversion, read_table, sample, settle_time,
-                                    vbe_tolerance_for_current)
+                                    stray_changes, vbe_tolerance_for_current)
 
 
 def test_crossings_find_edges_with_sign():
@@ -129,3 +129,45 @@ def test_read_conversion_needs_every_bit_and_the_end():
         read_conversion(recorded_conversion(bits, 15), 1.8, 5)
     with pytest.raises(WaveformError):
         read_conversion(recorded_conversion(bits, 15, done=False), 1.8, 4)
+
+
+def comparator_record(changes, vdda=1.8):
+    """Strobe high while the clock is low (rising at 10, 30, 50 and 70 us), bs toggling at changes."""
+    time = np.arange(0, 80e-6, 1e-9)
+    return {
+        "time": time,
+        "v(xana.strobe)": np.where(np.mod(time, 20e-6) >= 10e-6, vdda, 0.0),
+        "v(bs)": vdda * (np.searchsorted(np.sort(changes), time, side="right") % 2),
+    }
+
+
+def test_decisions_inside_their_windows_are_not_stray():
+    # rise 12 ns after a strobe, a late fall 80 ns after the next, none at the third
+    assert stray_changes(comparator_record([10.012e-6, 30.080e-6, 70.015e-6]), 1.8) == 0
+
+
+def test_stray_changes_in_either_direction():
+    decisions = [10.012e-6, 30.012e-6]
+    # bs high from 10 us: it falls 350 ns after the strobe, then decides high again at 50 us
+    assert stray_changes(comparator_record(decisions[:1] + [30.350e-6, 50.012e-6]), 1.8) == 1
+    # bs low from 30 us: it rises 400 ns after the strobe
+    assert stray_changes(comparator_record(decisions + [50.400e-6]), 1.8) == 1
+    # one of each, the rise while the strobe is low
+    assert stray_changes(comparator_record(decisions + [55e-6, 55.5e-6]), 1.8) == 2
+
+
+def test_second_change_in_a_window_and_a_late_decision_are_stray():
+    assert stray_changes(comparator_record([10.012e-6, 10.050e-6, 10.060e-6]), 1.8) == 2
+    assert stray_changes(comparator_record([10.120e-6]), 1.8) == 0
+    assert stray_changes(comparator_record([10.200e-6]), 1.8) == 1
+
+
+def test_stray_changes_need_bs_and_a_strobe():
+    record = comparator_record([10.012e-6])
+    del record["v(bs)"]
+    with pytest.raises(WaveformError):
+        stray_changes(record, 1.8)
+    record = comparator_record([10.012e-6])
+    record["v(xana.strobe)"] = np.zeros_like(record["time"])
+    with pytest.raises(WaveformError):
+        stray_changes(record, 1.8)
