@@ -55,6 +55,26 @@ Each design failure met while building the converter, with its cause and the fix
 - The combined models that signoff simulates vary the substrate PNPs (2.5 % of BF and 0.22 % of IS, 1σ) and draw 0.47 %·µm for cap_mim_m3_1. This contradicts the belief that the kit's PNPs draw no mismatch and that a MIM unit has 0.36 %, which come from the kit's separate ngspice model files. The PNPs alone leave 1.3 °C cold and 1.0 °C hot (3σ) after trim, which only larger PNPs can reduce.
 - A second study on the 640 µs slice looked at where the time goes. About 400 of the 500 time points of a cycle fall within 600 ns of the two clock edges, where the clock and four phase-generator stages each take 20 to 60 points at 0.1 to 0.3 ns, and the quiet rest of each half cycle runs at the 200 ns limit. The extracted DAC adds no node (4,951 equations either way) and 9 % more matrix entries. ngspice forces trtol to 1 in any circuit with an XSPICE device, which is why trtol 15 had changed nothing, and the control variable xtrtol overrides it. xtrtol 7 cut the iterations by 57 % but flipped the SR latch in one step 87 ns after a rising edge, with the StrongARM in reset. xtrtol 3 cut them by 34 % and flipped the latch during the SAR. Gear 2 with xtrtol 7 cut them by 29 % and the StrongARM's outputs jumped within the first step at a rising edge, which changed the bits. itl4 = 30 changed nothing, so every rejected point is a truncation rejection. A 1 µs step limit alone kept the bits and saved 3.6 %. None was kept, so the benches keep trtol at 1.
 
+## Comparator decisions reversed after the strobe
+
+- In the records of a clean-clone CI run, bs reversed a decision 300 to 450 ns after the strobe, 10 times at ss_cold, 2 at tt and 1 at ff_hot, once on SAR step 2 at ss_cold (the +1 coarse error listed there). We reran the 32-cycle conversion at the three corners with the StrongARM's and the SR latch's nodes, the strobe, the phases and the sums written at every time point (a scratch copy of the conversion deck, schematic cells and the extracted DAC) and found two causes.
+- Circuit. The sums are pulled to vss in power-down and nothing resets them before the first phi2d after the release. At the first strobe they sat at 0.13 V, the input pair was off and the StrongARM stayed undecided. It then decided while phi2d drove both sums up to vcm with the strobe still high, 284 ns after the strobe at tt and 443 ns at ss_cold, on the 7 to 9 mV that the sums carried past the pair's threshold. This change came back unchanged in a run with a 2 ns step limit, so the circuit makes it.
+- Solver. Every other reversal (six at ss_cold and one at tt in those runs, on inputs of up to 79 mV) came from a fully latched StrongARM, both outputs at the rails for 250 to 400 ns and the sums static, that took its other state in a single step of about 6 ns. Each came right after a step of 29 to 45 ns and 15 to 30 ns before the next phase edge (phi2 or phi2d). The low output of a latched StrongARM is held only through its input pair, which is in weak inversion at the kicked-down sum common mode of ss_cold (0.62 to 0.71 V). A step that reaches into the next edge is rejected with the latch already on its other state, and the shorter retry starts from there. A run of the same deck at ss_cold through SAR step 2 (232 us) with a 2 ns step limit took 2,143 s and 256,893 iterations, kept the decision at 230.0 us that the normal settings reversed 400 ns later, and had no other stray change.
+- Fix. The strobe now ends 56 ns (ff_hot), 70 ns (tt) and 120 ns (ss_cold) after it rises (comp bench), through a starved window stage in therm_phases. The StrongARM is back in reset, which has a single state, long before phi2d moves the sums, and the NOR latch holds bs to the next strobe. The comp bench now judges each decision against the strobe's end (decision_margin_ns 58.7, 103.9 and 47.3 ns at tt, ss_cold and ff_hot) and checks that bs still holds at the end of its period. The 32-cycle runs of the mended macro had no change of bs outside a decision at any corner, and n = 23 for X = 23.98 at ss_cold, so the coarse error is 0 there. The window stage first toggled with the clock in power-down and drew about 18 nA there (idd_pd_na 19.6 nA at tt against 1.7), so its ramp is now held low by pd (3.0 nA at ff_hot).
+- The mended strobe costs the transient about 14 % more Newton iterations (171,077 against 150,486 for the 32-cycle run at ss_cold), because the strobe's end and the StrongARM's reset are one more event a cycle.
+
+## Faster transient settings, second study
+
+- With the strobe mended, three looser settings were run on the 32-cycle conversion at ss_cold, where the latches are held most weakly, against the kept settings (trapezoidal, xmu 0.4, reltol 1e-3, KLU, trtol forced to 1 by the XSPICE devices): 171,077 iterations, 39,804 time points, 1,256 s, coarse code 23, X = 23.98295, no stray change.
+
+| Setting | Iterations | Time points | CPU, s | bs changes outside a decision | Coarse code | X |
+|---|---|---|---|---|---|---|
+| xtrtol 3 | 113,458 | 21,450 | 826 | 5 | 15 | 16.80114 |
+| reltol 2e-3 | 143,203 | 28,066 | 1,087 | 3 | 22 | 23.48864 |
+| xtrtol 2 | 141,208 | 27,584 | 1,036 | 3 | 22 | 23.81818 |
+
+- In each, the NOR latch took its other state in one step with the StrongARM in reset and nothing at its inputs, either just before phi2d (xtrtol 3, at 170.40 us) or as the strobe ended (reltol 2e-3 and xtrtol 2, about 103 ns after the strobe at 430.1 and 450.1 us), and the SAR then read a wrong code. None was kept, and the kept settings stay. This was the third failed attempt, so the search for a faster setting ends here.
+
 ## Model and its block runs
 
 - The first deck for the model's operating points held therm_bias, therm_core, both integrators and the extracted DAC in init, and ran .op, three .noise analyses and the temperature sweep in one go. It took about a minute at tt and over two at ss_cold. Reading the cells cost about 7 s a run, mostly the DAC's instances, and at −40 °C every operating point of the sweep fell back from gmin to source stepping. The sweep and the emitters' noise now run on therm_bias and therm_core alone, which converge in a few seconds, and the DAC is left out of the operating points. Its capacitance on the emitters would only lower their noise.
@@ -64,6 +84,13 @@ Each design failure met while building the converter, with its cause and the fix
 - The PNPs' own flicker noise (the kit's kf and af for pnp_05v5) is most of the resolution. It is nearly 1/f down to 1 Hz, so the figure depends on where the integral starts. It starts at 1 Hz, which covers repeated conversions over about a second, and slower noise counts as drift.
 - The int1 run stands in for the DAC with 31 unit capacitors a side. With the extracted DAC the same run took 35 s against 9 s, and the leak (0.23 % against 0.22 % a cycle at tt) and offset hardly changed.
 - The first planted fault for the model deleted the sixth unit source's cascode from therm_core. The model's deck names that device when it reads the emitter currents, so ngspice failed and the bench crashed instead of reading a wrong figure. The patch now types the cascode's drain as ve6, a net nothing else uses, which gives a 1:4 ratio and 5.1 °C of systematic error at tt.
+- The bench printed the largest trimmed error as a magnitude, and for an error that is Gaussian about zero the mean + 3σ of a magnitude is 2.61σ, 13 % short of the 3σ that the inaccuracy row names. The bench now also prints the signed error after the trim at −40 and 85 °C (trimmed_cold_degc and trimmed_hot_degc), which the rows inaccuracy_cold and inaccuracy_hot hold within ±3 °C as mean ± 3σ. In the bench's 20-sample run at the three corners, the cold end at ff_hot spans −1.67 to 0.98 °C, further out than the 1.48 °C that the magnitude gives.
+- The resolution was taken at the corner's own temperature only, 27 °C at tt. The emitters' and OTA1's .noise and kT/C now run at −40, 27 and 85 °C at every corner, and the bench prints the worst as resolution_degc. In the control block, `option temp` followed by `op` gave the same VBE and ΔVBE as the `dc temp` sweep of the same sample at −40 and 85 °C (within 0.1 µV), and a resistor's noise scaled with the absolute temperature, so each noise run sits at its own operating point with the sample's mismatch. The core deck prints VBE and ΔVBE of each noise run, and the model refuses one more than 10 µV from the sweep. In the OTA deck an extra op per temperature put the emitters within 8 µV of the sweep in three samples, but it doubled the deck's time where the op needs source stepping, so the bench only checks that OTA1's pair keeps its gm within a factor of two of the corner's. The op at 27 °C from the −40 °C nodeset needed source stepping in 3 of 20 seeds at ss_cold, which costs 2 to 4 s each time. The worst temperature is −40 °C at every corner and in every sample (0.056, 0.053 and 0.057 °C at tt, ss_cold and ff_hot, against 0.044 at 27 °C at tt), because the emitters' noise moves X about twice as much there.
+- Before the cuts below, a sample took 45.5 s of CPU (mean of 27 runs of the nine nominal and sample runs at the three corners, each paired with the new bench on the same netlists on a shared machine). Timed deck by deck in those runs, int1 took 18 s, the DAC's unit charges 16 s, the comparator's bisection 3 s, the core 2.5 s, the OTA 1.2 s and Python 3.6 s, of which importing scipy.interpolate alone took 1.3 s.
+- The DAC deck on the schematic array took 11 to 12 s against 15 to 22 s on the extracted one in two runs each, but its mismatch is drawn on other instances, so each sample's DAC share changes (at −40 °C in sample 1 at tt, 0.032 °C on the schematic against 0.016 °C). It was not used. The model now runs its own copy of the dac bench's deck on the extracted array at reltol 1e-4 with a 0.5 µs step limit instead of 1e-5 and 1 µs, which cuts the Newton iterations at tt from 5295 to 3231. Against reltol 1e-6, no unit charge of sample 1 at tt, ss_cold or ff_hot moved by more than 5 ppm. With the 1 µs limit kept, reltol 1e-4 left 39 ppm on unit 23 at ss_cold and 1e-3 left 185 ppm, and moving the units 2 µs apart left 127 ppm there.
+- The model fits its VBE sweep with its own not-a-knot spline in numpy (equal to scipy's CubicSpline within 1e-9), decodes the 200 noisy conversions of a resolution run in one product of the decoder's weights, and draws the resolution curve at the worst temperature only. Its Python part fell from 3.6 to 2.0 s.
+- Not kept: a 1 µs step limit in the int1 run cut its time points by a third but its Newton iterations by only 9 to 14 %, and moved x1 by up to 0.6 µV, which shows in int1_drift_mv. Without the comparator the int1 run was 3 to 9 % shorter, but its held x1 moved by 0.1 mV and the leak by a fifth.
+- With these changes, the nominal run and samples 1 and 2 at tt, ss_cold and ff_hot printed every figure of the old bench unchanged to its last decimal except those of the noise, and except at ss_cold, where the trimmed and untrimmed errors moved by at most 0.0001 °C. A sample now takes 40.4 s of CPU (same 27 paired runs), 11 % less, with the two extra noise temperatures costing about 2.4 s of the 7.5 s saved. The whole 20-sample run at three corners (63 runs, 3 side by side) took 42 min 44 s of user time.
 
 ## Controller and flow
 
