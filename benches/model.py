@@ -15,17 +15,16 @@ FINE_CYCLES = 1024
 NOISE_RUNS = 200
 # Conversion lengths of the resolution curve that the datasheet plots
 CURVE_CYCLES = (32, 64, 128, 256, 512, 1024, 2047)
+COLD_CELSIUS = -40.0
+HOT_CELSIUS = 85.0
 
 
 def resolution(inputs, celsius, cycles=FINE_CYCLES):
-    """rms temperature noise at the corner's temperature, the loop's and the emitters' together.
-
-    The emitters' noise spectrum comes from the corner's operating point, so the
-    resolution is given there. The corners' rows take the worst over -40, 27 and 85 C.
-    """
+    """rms temperature noise at one temperature, the loop's and the emitters' together."""
     x, dvbe = float(inputs.front.x(celsius)), float(inputs.front.dvbe_at(celsius))
     loop_x = model.resolution_x(x, dvbe, inputs.loop(noise_celsius=celsius), cycles, NOISE_RUNS, seed=1)
-    emitter_x = model.emitter_noise_x(inputs.emitter_frequency, inputs.emitter_density, cycles)
+    noise = inputs.noise_at(celsius)
+    emitter_x = model.emitter_noise_x(noise.emitter_frequency, noise.emitter_density, cycles)
     return decoder.x_error_to_degc(math.hypot(loop_x, emitter_x), x), loop_x, emitter_x
 
 
@@ -44,21 +43,31 @@ def main():
     x_read = model.read_x(inputs.front, celsius, loop, FINE_CYCLES)
     trimmed, untrimmed = model.trim_errors(celsius, x_read)
     print(f"trimmed_error_degc = {abs(model.worst(trimmed)):.5f}")
+    print(f"trimmed_cold_degc = {model.error_at(celsius, trimmed, COLD_CELSIUS):.5f}")
+    print(f"trimmed_hot_degc = {model.error_at(celsius, trimmed, HOT_CELSIUS):.5f}")
     print(f"untrimmed_error_degc = {abs(model.worst(untrimmed)):.5f}")
-    corner = float(os.environ["SIGNOFF_TEMP"])
-    curve = {cycles: resolution(inputs, corner, cycles) for cycles in CURVE_CYCLES}
-    degc, loop_x, emitter_x = curve[FINE_CYCLES]
+
+    # resolution at both ends of the range and at the trim point, and its curve
+    # against the conversion length where it is worst
+    noise = {at: resolution(inputs, at) for at in model.NOISE_CELSIUS}
+    worst_celsius, degc = model.largest({at: values[0] for at, values in noise.items()})
     print(f"resolution_degc = {degc:.5f}")
+    for at, name in zip(model.NOISE_CELSIUS, ("cold", "room", "hot")):
+        print(f"resolution_{name}_degc = {noise[at][0]:.5f}")
+    print(f"resolution_celsius = {worst_celsius:g}")
+    _, loop_x, emitter_x = noise[worst_celsius]
     print(f"noise_loop_x = {loop_x:.6f}")
     print(f"noise_emitter_x = {emitter_x:.6f}")
+    curve = {cycles: noise[worst_celsius] if cycles == FINE_CYCLES else resolution(inputs, worst_celsius, cycles)
+             for cycles in CURVE_CYCLES}
 
     # curves for the datasheet, written beside the run's log
     workdir = os.environ["SIGNOFF_DIR"]
     write_table(os.path.join(workdir, "model_curve.txt"),
                 ["celsius", "x_true", "x_read", "trimmed_degc", "untrimmed_degc"],
                 zip(celsius, inputs.front.x(celsius), x_read, trimmed, untrimmed))
-    write_table(os.path.join(workdir, "model_resolution.txt"), ["cycles", "resolution_degc"],
-                [(cycles, values[0]) for cycles, values in curve.items()])
+    write_table(os.path.join(workdir, "model_resolution.txt"), ["cycles", "resolution_degc", "celsius"],
+                [(cycles, values[0], worst_celsius) for cycles, values in curve.items()])
 
     for name, value in model.error_shares(inputs.front, celsius, loop, FINE_CYCLES).items():
         print(f"share_{name}_degc = {value:.5f}")
@@ -76,8 +85,8 @@ def main():
     print(f"int1_drift_mv = {1e3 * inputs.drift1:.4f}")
     print(f"int1_gain = {inputs.gain1:.5f}")
     print(f"comp_offset_mv = {1e3 * inputs.comp_trip:.4f}")
-    print(f"ota1_noise_nv = {1e9 * math.sqrt(inputs.ota1_density):.2f}")
-    print(f"noise1_uv = {1e6 * inputs.loop(noise_celsius=corner).noise1:.2f}")
+    print(f"ota1_noise_nv = {1e9 * math.sqrt(inputs.noise_at(worst_celsius).ota1_density):.2f}")
+    print(f"noise1_uv = {1e6 * inputs.loop(noise_celsius=worst_celsius).noise1:.2f}")
 
 
 if __name__ == "__main__":

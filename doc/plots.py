@@ -21,7 +21,6 @@ from seaglass_therm.measure import WaveformError, crossings, one_crossing, read_
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 LABELS = {"tt": "tt (1.8 V)", "ss_cold": "ss_cold (ss, 1.62 V)", "ff_hot": "ff_hot (ff, 1.98 V)"}
-CORNER_CELSIUS = {"tt": 27, "ss_cold": -40, "ff_hot": 85}
 
 INACCURACY_LIMIT = 3.0
 RESOLUTION_LIMIT = 0.1
@@ -106,9 +105,11 @@ def model_curve(folder):
 
 
 def model_resolution(folder):
-    table = load(os.path.join(folder, "model_resolution.txt"), ("cycles", "resolution_degc"))
+    table = load(os.path.join(folder, "model_resolution.txt"), ("cycles", "resolution_degc", "celsius"))
     if np.any(table["cycles"] < 1) or np.any(table["resolution_degc"] <= 0):
         raise PlotError(f"{folder}/model_resolution.txt: cycles and resolution must be positive")
+    if np.unique(table["celsius"]).size != 1:
+        raise PlotError(f"{folder}/model_resolution.txt: the curve mixes temperatures")
     return table
 
 
@@ -176,7 +177,7 @@ def plot_resolution(run, path):
     for corner in CORNERS:
         table = model_resolution(nominal_folder(run, "model", corner))
         axes.loglog(table["cycles"], table["resolution_degc"], "o-", color=COLOURS[corner], ms=3,
-                    label=f"{LABELS[corner][:-1]}, {CORNER_CELSIUS[corner]} °C)")
+                    label=f"{LABELS[corner]}, worst at {table['celsius'][0]:g} °C")
 
     axes.axhline(RESOLUTION_LIMIT, color="k", ls="--", lw=1, label=f"limit {RESOLUTION_LIMIT} °C at 1024 cycles")
     axes.axvline(RESOLUTION_CYCLES, color="0.5", ls=":", lw=1)
@@ -190,7 +191,7 @@ def plot_resolution(run, path):
     axes.yaxis.set_major_formatter(FormatStrFormatter("%g"))
     axes.yaxis.set_minor_formatter(FormatStrFormatter("%g"))
     axes.tick_params(which="minor", labelsize=7)
-    axes.set_title("Resolution at each corner's temperature, model estimate from .noise", fontsize=9)
+    axes.set_title("Resolution at the worst of −40, 27 and 85 °C, model estimate from .noise", fontsize=9)
     save(figure, path)
 
 

@@ -19,7 +19,7 @@ DECKS = {
     "core": "benches/model/core.sp",
     "ota": "benches/model/ota.sp",
     "int1": "benches/model/int1.sp",
-    "dac": "benches/dac.sp",
+    "dac": "benches/model/dac.sp",
     "comp": "benches/comp_offset.sp",
 }
 
@@ -32,9 +32,23 @@ WHITE_BAND = (100e3, 1e6)
 COMP_SEARCH_LIMIT = 14.9e-3
 # Step of the int1 run's moving unit, on each side
 INT1_STEP = 0.4
+# Largest difference in VBE or dVBE between a noise run and the sweep at its temperature
+OPERATING_POINT_TOLERANCE = 1e-5
+# Range of OTA1's pair gm at -40 to 85 C over its gm at the corner's temperature
+GM_SPREAD = (0.5, 2.0)
 NODESET_LINE = re.compile(r"^\s*nodeset\s+(\S+)\s*=\s*(\S+)\s*$")
 
 OTA_FIGURES = ["gm1", "gds1", "gm3", "gds3", "vds3", "vdsat3", "gm5", "gds5", "vds5", "vdsat5", "gds7"]
+
+
+@dataclass(frozen=True)
+class Noise:
+    """OTA1's white input noise and the emitters' noise in X at one temperature."""
+
+    ota1_density: float
+    ota1_gm: float
+    emitter_frequency: np.ndarray
+    emitter_density: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -50,17 +64,23 @@ class Inputs:
     leak1: float
     gain1: float
     comp_trip: float
-    ota1_density: float
-    emitter_frequency: np.ndarray
-    emitter_density: np.ndarray
+    noise: dict
+
+    def noise_at(self, celsius):
+        for measured, noise in self.noise.items():
+            if math.isclose(measured, celsius, abs_tol=1e-6):
+                return noise
+        raise model.ModelError(f"no noise run at {celsius} C")
 
     def loop(self, noise_celsius=None):
         """The model's loop with these parameters, with its noise at noise_celsius or without."""
         gain1, gain2 = self.ota1.dc_gain, self.ota2.dc_gain
         side = model.SIDE_UNITS / model.INT1_UNITS
-        noisy = noise_celsius is not None
-        noise1 = (math.hypot(model.ktc_noise1(noise_celsius), model.ota_noise1(self.ota1_density, self.ota1.gm_input))
-                  if noisy else 0.0)
+        noise1 = noise2 = 0.0
+        if noise_celsius is not None:
+            noise = self.noise_at(noise_celsius)
+            noise1 = math.hypot(model.ktc_noise1(noise_celsius), model.ota_noise1(noise.ota1_density, noise.ota1_gm))
+            noise2 = model.ktc_noise2(noise_celsius)
         return model.Loop(
             charges=dac.normalised(self.charges),
             gain1_error=(1 + side) / gain1,
@@ -73,7 +93,7 @@ class Inputs:
             swing1=self.ota1.swing,
             swing2=self.ota2.swing,
             noise1=noise1,
-            noise2=model.ktc_noise2(noise_celsius) if noisy else 0.0,
+            noise2=noise2,
         )
 
 
@@ -101,13 +121,20 @@ def run_ngspice(deck, log, root):
     return text
 
 
+def before_control(text, lines):
+    """The deck with these lines put in just before its .control line."""
+    if not lines:
+        return text
+    if "\n.control\n" not in text:
+        raise model.ModelError("the deck has no .control line")
+    return text.replace("\n.control\n", "\n" + "\n".join(lines) + "\n\n.control\n", 1)
+
+
 def run_deck(name, root, workdir, header, netlist, nodeset=None):
     """Run one deck in workdir and return its log; fail on any ngspice error."""
     with open(os.path.join(root, DECKS[name]), encoding="utf-8") as handle:
         text = compose(handle.read(), header, netlist)
-    if nodeset:
-        lines = [f".nodeset v({node})={value:.9g}" for node, value in nodeset.items()]
-        text = text.replace("\n.control\n", "\n" + "\n".join(lines) + "\n\n.control\n", 1)
+    text = before_control(text, [f".nodeset v({node})={value:.9g}" for node, value in (nodeset or {}).items()])
     deck = os.path.join(workdir, f"model_{name}.sp")
     with open(deck, "w", encoding="utf-8") as handle:
         handle.write(text)
@@ -138,6 +165,12 @@ def read_figures(text, names):
     if missing:
         raise model.ModelError(f"not printed: {', '.join(missing)}")
     return found
+
+
+def lines_at(text, celsius):
+    """The lines printed as `at <celsius> C: ...`, without that prefix."""
+    prefix = re.compile(rf"^\s*at\s+{re.escape(f'{celsius:g}')}\s+C:(.*)$")
+    return "\n".join(match.group(1) for match in map(prefix.match, text.splitlines()) if match)
 
 
 def read_nodeset(text):
@@ -224,18 +257,45 @@ def read_ota(figures, prefix):
     return model.Ota(*values)
 
 
+def read_noise(workdir, core_log, ota_log, front, corner_gm):
+    """OTA1's and the emitters' noise at each temperature of model.NOISE_CELSIUS.
+
+    VBE and dVBE of each emitter noise run must be the temperature sweep's at the
+    same temperature, or that run was not at its temperature. OTA1's pair must
+    keep a gm near its value at the corner's temperature, which it does not if
+    the operating point has fallen into another state.
+    """
+    noise = {}
+    for celsius in model.NOISE_CELSIUS:
+        point = read_figures(lines_at(core_log, celsius), ["vbe", "dvbe"])
+        swept = {"vbe": float(front.vbe_at(celsius)), "dvbe": float(front.dvbe_at(celsius))}
+        for name, value in swept.items():
+            if abs(point[name] - value) > OPERATING_POINT_TOLERANCE:
+                raise model.ModelError(f"the emitter noise run at {celsius:g} C has {name} = {point[name]:.6f} V "
+                                       f"against {value:.6f} V in the sweep")
+        frequency, ota1_in = read_spectrum(workdir, f"noise_ota1_{celsius:g}.txt")
+        band = (frequency >= WHITE_BAND[0]) & (frequency <= WHITE_BAND[1])
+        if not np.any(band):
+            raise model.ModelError(f"OTA1's noise spectrum at {celsius:g} C misses its white band")
+        gm = read_figures(lines_at(ota_log, celsius), ["ota1_gm1"])["ota1_gm1"]
+        if not GM_SPREAD[0] < gm / corner_gm < GM_SPREAD[1]:
+            raise model.ModelError(f"OTA1's pair has gm = {gm:.4g} S at {celsius:g} C "
+                                   f"against {corner_gm:.4g} S at the corner's temperature")
+        noise[celsius] = Noise(float(np.median(ota1_in[band])), gm,
+                               *read_spectrum(workdir, f"noise_x_{celsius:g}.txt"))
+    return noise
+
+
 def characterise(root, workdir, header, netlist):
     """Run the block decks at this corner and sample and gather the model's inputs."""
-    nodeset = read_nodeset(run_deck("core", root, workdir, header, netlist))
+    core_log = run_deck("core", root, workdir, header, netlist)
+    nodeset = read_nodeset(core_log)
     front = read_sweep(workdir)
-    emitter_frequency, emitter_density = read_spectrum(workdir, "noise_x.txt")
 
     ota1_names = [f"ota1_{name}" for name in OTA_FIGURES]
-    figures = read_figures(run_deck("ota", root, workdir, header, netlist, nodeset), ota1_names)
-    frequency, ota1_in = read_spectrum(workdir, "noise_ota1.txt")
-    band = (frequency >= WHITE_BAND[0]) & (frequency <= WHITE_BAND[1])
-    if not np.any(band):
-        raise model.ModelError("OTA1's noise spectrum misses its white band")
+    ota_log = run_deck("ota", root, workdir, header, netlist, nodeset)
+    figures = read_figures(ota_log, ota1_names)
+    noise = read_noise(workdir, core_log, ota_log, front, figures["ota1_gm1"])
 
     int1_names = [f"int1_{name}_v" for name in ("first", "offset", "moved", "held")]
     ota2_names = [f"ota2_{name}" for name in OTA_FIGURES]
@@ -249,9 +309,7 @@ def characterise(root, workdir, header, netlist):
 
     return Inputs(front=front, ota1=read_ota(figures, "ota1"), ota2=read_ota(figures, "ota2"),
                   charges=tuple(charges), offset1=offset, drift1=drift, leak1=leak, gain1=gain,
-                  comp_trip=trip,
-                  ota1_density=float(np.median(ota1_in[band])),
-                  emitter_frequency=emitter_frequency, emitter_density=emitter_density)
+                  comp_trip=trip, noise=noise)
 
 
 def from_environment(root):

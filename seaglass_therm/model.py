@@ -8,7 +8,6 @@ import math
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 from . import constants, decoder
 from .dac import UNITS
@@ -34,6 +33,9 @@ UNIT_MAX = 30
 TRIM_CELSIUS = 27.0
 CLOCK_PERIOD = 20e-6
 
+# Temperatures of the noise runs: both ends of the range and the trim point
+NOISE_CELSIUS = (-40.0, 27.0, 85.0)
+
 # XTI spread that the kit's comments give for the substrate PNP (1 sigma), and the
 # model's reference temperature for IS
 XTI_SPREAD = 0.3
@@ -46,6 +48,45 @@ class ModelError(ValueError):
 
 def thermal_voltage(celsius):
     return BOLTZMANN * (np.asarray(celsius, dtype=float) + 273.15) / ELECTRON
+
+
+def spline(knots, values):
+    """Not-a-knot cubic spline through the points, as scipy's CubicSpline draws it.
+
+    Importing scipy.interpolate cost about 1.5 s of CPU in every model run, so the
+    few points of a VBE sweep are fitted here with numpy. The slopes at the knots
+    solve the usual continuity equations, with the third derivative made
+    continuous at the second and the last but one knot.
+    """
+    x = np.asarray(knots, dtype=float)
+    y = np.asarray(values, dtype=float)
+    size = x.size
+    step = np.diff(x)
+    secant = np.diff(y) / step
+
+    system = np.zeros((size, size))
+    right = np.zeros(size)
+    for i in range(1, size - 1):
+        system[i, i - 1:i + 2] = step[i], 2 * (step[i - 1] + step[i]), step[i - 1]
+        right[i] = 3 * (step[i] * secant[i - 1] + step[i - 1] * secant[i])
+    total = step[0] + step[1]
+    system[0, :2] = step[1], total
+    right[0] = ((step[0] + 2 * total) * step[1] * secant[0] + step[0] ** 2 * secant[1]) / total
+    total = step[-1] + step[-2]
+    system[-1, -2:] = total, step[-2]
+    right[-1] = (step[-1] ** 2 * secant[-2] + (2 * total + step[-1]) * step[-2] * secant[-1]) / total
+    slope = np.linalg.solve(system, right)
+
+    def evaluate(points):
+        points = np.asarray(points, dtype=float)
+        index = np.clip(np.searchsorted(x, points, side="right") - 1, 0, size - 2)
+        width = step[index]
+        t = (points - x[index]) / width
+        start, end = slope[index] * width, slope[index + 1] * width
+        rise = y[index + 1] - y[index]
+        return y[index] + t * (start + t * (3 * rise - 2 * start - end + t * (start + end - 2 * rise)))
+
+    return evaluate
 
 
 @dataclass(frozen=True)
@@ -74,10 +115,10 @@ class FrontEnd:
         return self.vbe_at(celsius) / self.dvbe_at(celsius)
 
     def vbe_at(self, celsius):
-        return CubicSpline(self.celsius, self.vbe)(celsius)
+        return spline(self.celsius, self.vbe)(celsius)
 
     def dvbe_at(self, celsius):
-        return CubicSpline(self.celsius, self.dvbe)(celsius)
+        return spline(self.celsius, self.dvbe)(celsius)
 
     def exact_ratio(self):
         """The same core with an exact 1:5 current ratio."""
@@ -190,11 +231,16 @@ def clamp_units(units):
     return min(max(units, 0), UNIT_MAX)
 
 
+def _limit(values, swing):
+    # np.clip's wrapper costs more than the two ufuncs on these short arrays
+    return np.minimum(np.maximum(values, -swing), swing)
+
+
 def _integrate1(loop, x1, u, dvbe, rng, shape):
     x1 = (1 - loop.leak1) * x1 + INT1_GAIN * (1 - loop.gain1_error) * dvbe * u + loop.drift1
     if loop.noise1:
         x1 = x1 + loop.noise1 * rng.standard_normal(shape)
-    return np.clip(x1, -loop.swing1, loop.swing1)
+    return _limit(x1, loop.swing1)
 
 
 def sar(x, dvbe, loop=IDEAL, runs=1, rng=None):
@@ -248,7 +294,7 @@ def fine(x, dvbe, code, held_start, loop=IDEAL, cycles=1024, rng=None):
             x2 = (1 - loop.leak2) * x2 + INT2_GAIN * (1 - loop.gain2_error) * held
             if loop.noise2:
                 x2 = x2 + loop.noise2 * rng.standard_normal(runs)
-            x2 = np.clip(x2, -loop.swing2, loop.swing2)
+            x2 = _limit(x2, loop.swing2)
         bit = (held + x2 - loop.offset_comp > 0).astype(int)
         u = q[0] * x - fixed - bit * moving
         x1 = _integrate1(loop, x1, u, dvbe, rng, runs)
@@ -274,6 +320,12 @@ def convert(x, dvbe, loop=IDEAL, cycles=1024, runs=1, seed=None):
     rng = np.random.default_rng(seed) if noisy else None
     code, held = sar(x, dvbe, loop, runs, rng)
     bits = fine(x, dvbe, code, held, loop, cycles, rng)
+    if noisy:
+        # the decoder's sum in one product, because decode_x run by run took most of
+        # the bench's Python time for the noise runs
+        weights = np.array(decoder.incremental_weights(cycles))
+        span = decoder.GUARD_LOW + decoder.GUARD_HIGH
+        return code - decoder.GUARD_LOW + span * (bits @ weights)
     return np.array([decoder.decode_x(int(n), row.tolist(), cycles) for n, row in zip(code, bits)])
 
 
@@ -296,6 +348,30 @@ def worst(values):
     if values.size == 0:
         raise ModelError("no values")
     return float(values[np.argmax(np.abs(values))])
+
+
+def error_at(celsius, errors, at):
+    """The error at temperature `at`, sign kept."""
+    celsius = np.asarray(celsius, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    match = np.nonzero(np.isclose(celsius, at))[0]
+    if celsius.shape != errors.shape or len(match) != 1:
+        raise ModelError(f"no single error at {at} C")
+    value = float(errors[match[0]])
+    if not math.isfinite(value):
+        raise ModelError(f"the error at {at} C is not finite")
+    return value
+
+
+def largest(values):
+    """The temperature and value of the largest of {celsius: value}."""
+    if not values:
+        raise ModelError("no values")
+    for celsius, value in values.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise ModelError(f"{value!r} at {celsius} C is not a noise figure")
+    celsius = max(values, key=values.get)
+    return celsius, values[celsius]
 
 
 def fitted_x(celsius):

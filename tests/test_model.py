@@ -254,3 +254,151 @@ def test_ktc_noise_at_o1_and_x2():
     assert model.ktc_noise1(27.0) == pytest.approx(math.sqrt(8 * kt * side) / integrating, rel=1e-9)
     assert model.ktc_noise2(27.0) == pytest.approx(math.sqrt(8 * kt / 120e-15), rel=1e-9)
     assert model.ktc_noise1(-40.0) < model.ktc_noise1(85.0)
+
+
+@pytest.mark.parametrize("cold, hot", [(+0.02, -0.03), (-0.02, +0.03)])
+def test_signed_errors_at_both_ends(cold, hot):
+    # X read high reads cold, so each end's X is moved by its error over dT/dX
+    celsius = np.array([-40.0, -6.5, 27.0, 56.0, 85.0])
+    x_read = model.fitted_x(celsius)
+    for at, error in ((0, cold), (-1, hot)):
+        x_read[at] -= error / decoder.x_error_to_degc(1.0, x_read[at])
+    trimmed, _ = model.trim_errors(celsius, x_read)
+    assert model.error_at(celsius, trimmed, -40.0) == pytest.approx(cold, rel=0.01)
+    assert model.error_at(celsius, trimmed, 85.0) == pytest.approx(hot, rel=0.01)
+    assert abs(model.worst(trimmed)) == pytest.approx(max(abs(cold), abs(hot)), rel=0.01)
+
+
+def test_error_at_needs_one_finite_value():
+    celsius = np.array([-40.0, 27.0, 85.0])
+    with pytest.raises(model.ModelError):
+        model.error_at(celsius, np.array([0.1, 0.0, -0.1]), 60.0)
+    with pytest.raises(model.ModelError):
+        model.error_at(celsius, np.array([np.nan, 0.0, -0.1]), -40.0)
+    with pytest.raises(model.ModelError):
+        model.error_at(celsius, np.array([0.1, 0.0]), -40.0)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({-40.0: 0.056, 27.0: 0.044, 85.0: 0.038}, (-40.0, 0.056)),
+    ({-40.0: 0.038, 27.0: 0.044, 85.0: 0.056}, (85.0, 0.056)),
+    ({-40.0: 0.044, 27.0: 0.056, 85.0: 0.038}, (27.0, 0.056)),
+])
+def test_resolution_takes_the_worst_temperature(values, expected):
+    assert model.largest(values) == expected
+
+
+@pytest.mark.parametrize("values", [{}, {-40.0: float("nan"), 27.0: 0.04}, {27.0: -0.04}])
+def test_resolution_refuses_missing_or_garbled_values(values):
+    with pytest.raises(model.ModelError):
+        model.largest(values)
+
+
+def test_spline_matches_scipy_and_holds_a_cubic():
+    interpolate = pytest.importorskip("scipy.interpolate")
+    knots = np.array([-40.0, -17.67, 4.67, 27.0, 46.33, 65.67, 85.0])
+    cubic = 1e-6 * knots ** 3 - 2e-3 * knots + 0.66
+    points = np.linspace(-40.0, 85.0, 126)
+    assert model.spline(knots, cubic)(points) == pytest.approx(1e-6 * points ** 3 - 2e-3 * points + 0.66, abs=1e-12)
+    rng = np.random.default_rng(5)
+    for size in (4, 5, 7):
+        knots = np.sort(rng.uniform(-40.0, 85.0, size))
+        values = rng.normal(size=size)
+        expected = interpolate.CubicSpline(knots, values)(points)
+        assert model.spline(knots, values)(points) == pytest.approx(expected, abs=1e-9)
+
+
+def test_noisy_runs_decode_as_the_product_decoder():
+    loop = model.Loop(noise1=2e-4, noise2=1e-4)
+    cycles, runs = 64, 8
+    values = model.convert(15.69, DVBE, loop, cycles, runs, seed=4)
+    rng = np.random.default_rng(4)
+    code, held = model.sar(15.69, DVBE, loop, runs, rng)
+    bits = model.fine(15.69, DVBE, code, held, loop, cycles, rng)
+    expected = [decoder.decode_x(int(n), row.tolist(), cycles) for n, row in zip(code, bits)]
+    assert values == pytest.approx(expected, abs=1e-12)
+
+
+def noise_files(folder, celsius=model.NOISE_CELSIUS, skip=None):
+    frequency = np.logspace(4, 7, 31)
+    for at in celsius:
+        for name, level in (("noise_ota1", 1e-15), ("noise_x", 1e-10)):
+            path = folder / f"{name}_{at:g}.txt"
+            if path.name == skip:
+                continue
+            rows = "".join(f"{f:.6e} {level * (1 + 1e4 / f):.6e}\n" for f in frequency)
+            path.write_text("frequency density\n" + rows)
+
+
+def noise_logs(front, gm=3e-5, shift=0.0):
+    core = "".join(f"at {at:g} C: vbe = {float(front.vbe_at(at)) + shift:.9g}\n"
+                   f"at {at:g} C: dvbe = {float(front.dvbe_at(at)):.9g}\n" for at in model.NOISE_CELSIUS)
+    ota = "".join(f"at {at:g} C: ota1_gm1 = {gm * (1 + at / 300):.6g}\n" for at in model.NOISE_CELSIUS)
+    return core, ota
+
+
+def test_noise_read_at_each_temperature(tmp_path):
+    front = front_end()
+    noise_files(tmp_path)
+    core, ota = noise_logs(front)
+    noise = blocks.read_noise(str(tmp_path), core, ota, front, 3e-5)
+    assert sorted(noise) == sorted(model.NOISE_CELSIUS)
+    assert noise[-40.0].ota1_gm == pytest.approx(3e-5 * (1 - 40 / 300))
+    assert noise[85.0].ota1_density == pytest.approx(1e-15 * 1.02, rel=0.05)
+
+
+@pytest.mark.parametrize("skip", ["noise_x_-40.txt", "noise_ota1_85.txt"])
+def test_noise_run_missing_fails(tmp_path, skip):
+    front = front_end()
+    noise_files(tmp_path, skip=skip)
+    core, ota = noise_logs(front)
+    with pytest.raises(model.ModelError):
+        blocks.read_noise(str(tmp_path), core, ota, front, 3e-5)
+
+
+def test_noise_run_garbled_or_off_temperature_fails(tmp_path):
+    front = front_end()
+    noise_files(tmp_path)
+    core, ota = noise_logs(front)
+    with pytest.raises(model.ModelError, match="not printed"):
+        blocks.read_noise(str(tmp_path), core, ota.replace("at 85 C", "at 58 C"), front, 3e-5)
+    with pytest.raises(model.ModelError, match="garbled"):
+        blocks.read_noise(str(tmp_path), core, ota.replace("ota1_gm1 = 3", "ota1_gm1 = x3"), front, 3e-5)
+    # an operating point that is not the sweep's at that temperature
+    shifted, _ = noise_logs(front, shift=2e-3)
+    with pytest.raises(model.ModelError, match="sweep"):
+        blocks.read_noise(str(tmp_path), shifted, ota, front, 3e-5)
+    # a pair that has lost its bias
+    with pytest.raises(model.ModelError, match="gm"):
+        blocks.read_noise(str(tmp_path), core, noise_logs(front, gm=1e-9)[1], front, 3e-5)
+    (tmp_path / "noise_x_27.txt").write_text("frequency density\n1e4 nan\n1e5 1e-10\n")
+    with pytest.raises(model.ModelError):
+        blocks.read_noise(str(tmp_path), core, ota, front, 3e-5)
+
+
+def test_loop_noise_follows_its_temperature(tmp_path):
+    front = front_end()
+    noise_files(tmp_path)
+    core, ota_log = noise_logs(front)
+    ota = model.Ota(gm_input=35e-6, gds_input=7e-7, gm_cascode=37e-6, gds_cascode=2.2e-7,
+                    vds_cascode=0.34, vdsat_cascode=0.08, gm_load_cascode=23e-6, gds_load_cascode=5e-8,
+                    vds_load_cascode=0.77, vdsat_load_cascode=0.1, gds_load=2.5e-7)
+    inputs = blocks.Inputs(front=front, ota1=ota, ota2=ota, charges=(1.0,) * dac.UNITS, offset1=0.0, drift1=0.0,
+                           leak1=0.0, gain1=0.5, comp_trip=0.0,
+                           noise=blocks.read_noise(str(tmp_path), core, ota_log, front, 3e-5))
+    cold, hot = inputs.loop(noise_celsius=-40.0), inputs.loop(noise_celsius=85.0)
+    assert cold.noise2 == pytest.approx(model.ktc_noise2(-40.0))
+    assert hot.noise2 == pytest.approx(model.ktc_noise2(85.0))
+    assert cold.noise1 < hot.noise1
+    assert inputs.loop().noise1 == 0.0
+    with pytest.raises(model.ModelError, match="no noise run"):
+        inputs.loop(noise_celsius=60.0)
+
+
+def test_nodeset_goes_before_control():
+    text = "title\nr1 a 0 1k\n\n.control\ntran 1n 1u\n.endc\n.end\n"
+    lines = blocks.before_control(text, [".nodeset v(a)=0.5"]).splitlines()
+    assert lines.index(".nodeset v(a)=0.5") < lines.index(".control")
+    assert blocks.before_control(text, []) == text
+    with pytest.raises(model.ModelError):
+        blocks.before_control("title\n.end\n", [".nodeset v(a)=0.5"])

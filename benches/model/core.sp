@@ -24,16 +24,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* X and dVBE at the corner's temperature
+* bias and core nodes at the corner's temperature, which the int1 run takes as
+* its nodeset, because at -40 C its own operating point can fail every stepping
+* method
 op
-let xop = v(ve1) / (v(ve5) - v(ve1))
-let gain1 = (1 + xop) / (v(ve5) - v(ve1))
-let gain5 = -xop / (v(ve5) - v(ve1))
-set gain1 = $&gain1
-set gain5 = $&gain5
-
-* bias and core nodes, which the int1 run takes as its nodeset, because at -40 C
-* its own operating point can fail every stepping method
 foreach node vbp vbpc vbn vbnc vcm sense ve1 ve5
   let value = v($node)
   echo "nodeset $node = $&value"
@@ -55,16 +49,33 @@ foreach node xcore.src1 xcore.src2 xcore.src3 xcore.src4 xcore.src5 xcore.src6
   echo "nodeset $node = $&value"
 end
 
-* emitter noise as X sees it: (1 + X)*ve1 - X*ve5 over dVBE, with X and dVBE of this
-* corner's operating point and vdda as the nominal input
-alter @evbe[gain] = $gain1
-alter @edvbe[gain] = $gain5
-alter @vsup[acmag] = 1
-noise v(xnoise) vsup dec 10 1 100meg
-setplot noise1
-let x_noise = onoise_spectrum^2
-wrdata noise_x.txt x_noise
+* Emitter noise as X sees it at -40, 27 and 85 C, each from its own operating
+* point: (1 + X)*ve1 - X*ve5 over dVBE, with vdda as the nominal input. option
+* temp moves every device to that temperature, as a dc temp sweep does, and
+* keeps the sample's mismatch. VBE and dVBE are printed so that the model can
+* check them against the sweep below.
 destroy all
+alter @vsup[acmag] = 1
+foreach celsius -40 27 85
+  option temp=$celsius
+  op
+  let xop = v(ve1) / (v(ve5) - v(ve1))
+  let gain1 = (1 + xop) / (v(ve5) - v(ve1))
+  let gain5 = -xop / (v(ve5) - v(ve1))
+  let vbe = v(ve1)
+  let dvbe = v(ve5) - v(ve1)
+  echo "at $celsius C: vbe = $&vbe"
+  echo "at $celsius C: dvbe = $&dvbe"
+  set gain1 = $&gain1
+  set gain5 = $&gain5
+  alter @evbe[gain] = $gain1
+  alter @edvbe[gain] = $gain5
+  noise v(xnoise) vsup dec 10 1 100meg
+  setplot noise1
+  let x_noise = onoise_spectrum^2
+  wrdata noise_x_{$celsius}.txt x_noise
+  destroy all
+end
 
 * VBE(T) and dVBE(T), with the emitter currents for the ratio's share
 save v(ve1) v(ve5) @m.xcore.xmc1.msky130_fd_pr__pfet_01v8[id] @m.xcore.xmc2.msky130_fd_pr__pfet_01v8[id]

@@ -33,27 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* OTA1's input noise from its own devices (pair, cascodes and loads), referred
-* through the gain from its input gate. The switches' share is kT/C, which the
-* model adds apart.
-alter @v.xint1.vprobe_p[acmag] = 1
-noise v(o1p,o1n) v.xint1.vprobe_p dec 10 10k 10meg 1
-setplot noise1
-let gain = onoise_spectrum / inoise_spectrum
-let ota = onoise.m.xint1.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xint1.xm2.msky130_fd_pr__nfet_01v8_lvt^2
-+ + onoise.m.xint1.xm3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xint1.xm4.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xint1.xm5pa.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm5pb.msky130_fd_pr__pfet_01v8^2
-+ + onoise.m.xint1.xm5pc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm5na.msky130_fd_pr__pfet_01v8^2
-+ + onoise.m.xint1.xm5nb.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm5nc.msky130_fd_pr__pfet_01v8^2
-+ + onoise.m.xint1.xm7pa.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm7pb.msky130_fd_pr__pfet_01v8^2
-+ + onoise.m.xint1.xm7pc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm7na.msky130_fd_pr__pfet_01v8^2
-+ + onoise.m.xint1.xm7nb.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm7nc.msky130_fd_pr__pfet_01v8^2
-let ota1_in = ota / gain^2
-wrdata noise_ota1.txt ota1_in
-
-
-* OTA1's small-signal figures at that operating point
-let ota1_in = ota / gain^2
+* OTA1's small-signal figures at the corner's temperature
+op
 let ota1_gm1 = @m.xint1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let ota1_gds1 = @m.xint1.xm1.msky130_fd_pr__nfet_01v8_lvt[gds]
 let ota1_gm3 = @m.xint1.xm3.msky130_fd_pr__nfet_01v8[gm] + @m.xint1.xm3.msky130_fd_pr__nfet_01v8[gmbs]
@@ -76,5 +57,31 @@ echo "ota1_gds5 = $&ota1_gds5"
 echo "ota1_vds5 = $&ota1_vds5"
 echo "ota1_vdsat5 = $&ota1_vdsat5"
 echo "ota1_gds7 = $&ota1_gds7"
+destroy all
+
+* OTA1's input noise from its own devices (pair, cascodes and loads) at -40, 27
+* and 85 C, each from its own operating point, referred through the gain from its
+* input gate. The switches' share is kT/C, which the model adds apart. The pair's
+* gm at each temperature sets the noise bandwidth.
+alter @v.xint1.vprobe_p[acmag] = 1
+foreach celsius -40 27 85
+  option temp=$celsius
+  noise v(o1p,o1n) v.xint1.vprobe_p dec 10 10k 10meg 1
+  let gm = @m.xint1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  echo "at $celsius C: ota1_gm1 = $&gm"
+  setplot noise1
+  let gain = onoise_spectrum / inoise_spectrum
+  let ota = onoise.m.xint1.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xint1.xm2.msky130_fd_pr__nfet_01v8_lvt^2
++ + onoise.m.xint1.xm3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xint1.xm4.msky130_fd_pr__nfet_01v8^2
++ + onoise.m.xint1.xm5pa.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm5pb.msky130_fd_pr__pfet_01v8^2
++ + onoise.m.xint1.xm5pc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm5na.msky130_fd_pr__pfet_01v8^2
++ + onoise.m.xint1.xm5nb.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm5nc.msky130_fd_pr__pfet_01v8^2
++ + onoise.m.xint1.xm7pa.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm7pb.msky130_fd_pr__pfet_01v8^2
++ + onoise.m.xint1.xm7pc.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm7na.msky130_fd_pr__pfet_01v8^2
++ + onoise.m.xint1.xm7nb.msky130_fd_pr__pfet_01v8^2 + onoise.m.xint1.xm7nc.msky130_fd_pr__pfet_01v8^2
+  let ota1_in = ota / gain^2
+  wrdata noise_ota1_{$celsius}.txt ota1_in
+  destroy all
+end
 .endc
 .end

@@ -134,12 +134,14 @@ The table holds every row of the specification and the project's own rows, with 
 | core_trim_hot (project row), the same at 85 °C, °C | ±0.5, 3σ | −0.18 to 0.21 | −0.19 to 0.23 | −0.16 to 0.19 | core | schematic |
 | dac_trim_cold (project row), −40 °C error after trim from the unit charges, °C | ±0.3, 3σ | −0.027 to 0.034 | −0.027 to 0.034 | −0.027 to 0.035 | dac | extracted layout |
 | dac_trim_hot (project row), the same at 85 °C, °C | ±0.3, 3σ | −0.047 to 0.056 | −0.046 to 0.055 | −0.047 to 0.056 | dac | extracted layout |
-| systematic_error (project row), error after trim, nominal devices, °C | ≤ 0.8 | 0.034 | 0.094 | 0.113 | model | model |
+| systematic_error (project row), error after trim, nominal devices, °C | ≤ 0.8 | 0.035 | 0.094 | 0.113 | model | model |
 | inaccuracy, largest error after trim, −40 to 85 °C, °C | ≤ 3.0, mean + 3σ | 1.32 | 1.13 | 1.48 | model | model |
 | inaccuracy_stretch, the same, °C | ≤ 2.0, mean + 3σ, stretch | 1.32, met | 1.13, met | 1.48, met | model | model |
-| untrimmed_error, largest error before trim, °C | none, stretch, mean + 3σ | 2.37 | 2.22 | 2.56 | model | model |
-| resolution, rms for 1024 fine cycles at the corner's temperature, °C | ≤ 0.1 | 0.044 | 0.053 | 0.039 | model | model estimate from .noise |
-| resolution_stretch, the same, °C | ≤ 0.05, stretch | 0.044 | 0.053, missed | 0.039 | model | model estimate from .noise |
+| inaccuracy_cold (project row), error after trim at −40 °C, sign kept, °C | ±3.0, 3σ | −1.56 to 1.04 | −1.43 to 1.14 | −1.67 to 0.98 | model | model |
+| inaccuracy_hot (project row), error after trim at 85 °C, sign kept, °C | ±3.0, 3σ | −0.78 to 1.21 | −0.85 to 1.11 | −0.72 to 1.30 | model | model |
+| untrimmed_error, largest error before trim, °C | none, stretch, mean + 3σ | 2.36 | 2.18 | 2.54 | model | model |
+| resolution, rms for 1024 fine cycles, worst of −40, 27 and 85 °C, °C | ≤ 0.1 | 0.056 | 0.053 | 0.057 | model | model estimate from .noise |
+| resolution_stretch, the same, °C | ≤ 0.05, stretch | 0.056, missed | 0.053, missed | 0.057, missed | model | model estimate from .noise |
 | agreement, model X against transistor X after 32 fine cycles, °C | ≤ 0.3 | 0.0000 | 0.0361 | 0.0815 | agreement | model, and schematic with extracted DAC |
 | logic_bench, failed checks | 0 | 0 | | | logic | RTL |
 | logic_checks, checks made (436 conversions) | ≥ 1000 | 360109 | | | logic | RTL |
@@ -151,7 +153,9 @@ The table holds every row of the specification and the project's own rows, with 
 
 The logic, reset and flow rows have no transistor corner, and their figure stands in the tt column. The flow judges its own slow and fast Liberty corners.
 
-The model prints the largest error over −40 to 85 °C as a magnitude, so for inaccuracy and untrimmed_error only the upper bound, mean + 3σ over the 20 samples, is meaningful. The trimmed error is almost all the front end's (the PNPs' BF and IS mismatch, which the simulated models draw, and the core's current ratio). The DAC's unit charges add up to 0.06 °C (mean + 3σ), the coarse decision with each sample's offsets nothing measurable, and finite OTA gain, int1's leak and int1's charge a cycle under 0.001 °C each. The resolution is dominated by the PNPs' flicker noise, which the conversion's weights do not average away. It is given at each corner's own temperature, and counts noise from 1 Hz up, so slower noise shows as drift between conversions. A common shift of the PNPs' XTI by the kit's commented 0.3 would add 0.46 °C after the trim. That spread is not applied, because the simulated models tie XTI to IS, and the bench prints it for information.
+The model prints the largest error over −40 to 85 °C as a magnitude, so for inaccuracy and untrimmed_error only the upper bound, mean + 3σ over the 20 samples, is meaningful. A magnitude also understates the spread. For an error that is Gaussian about zero, the mean + 3σ of its magnitude is only 2.61σ. The rows inaccuracy_cold and inaccuracy_hot therefore keep the sign of the error at each end of the range, where the trimmed error is largest, and give mean − 3σ to mean + 3σ. Their widest bound, −1.67 °C at −40 °C at ff_hot, lies further out than the 1.48 °C of the inaccuracy row for that reason, and is still well inside ±3 °C. The trimmed error is almost all the front end's (the PNPs' BF and IS mismatch, which the simulated models draw, and the core's current ratio). The DAC's unit charges add up to 0.06 °C (mean + 3σ), the coarse decision with each sample's offsets nothing measurable, and finite OTA gain, int1's leak and int1's charge a cycle under 0.001 °C each.
+
+The resolution is dominated by the PNPs' flicker noise, which the conversion's weights do not average away. The emitters' and OTA1's noise and kT/C are taken at −40, 27 and 85 °C at every corner, and the resolution row holds the worst of the three. That is −40 °C at every corner, where X is about 24 and ΔVBE about 32 mV, so the emitters' noise moves X about twice as much as at 27 °C. At tt the three temperatures give 0.056, 0.044 and 0.038 °C. The figure counts noise from 1 Hz up, so slower noise shows as drift between conversions. A common shift of the PNPs' XTI by the kit's commented 0.3 would add 0.46 °C after the trim. That spread is not applied, because the simulated models tie XTI to IS, and the bench prints it for information.
 
 The drawn DAC also has its own sign-off configuration with DRC, LVS and the row dac_systematic, the error after trim from the drawn array's unit charges without mismatch. It reads 0.0012, 0.0013 and 0.0011 °C at tt, ss_cold and ff_hot against a limit of 0.03 °C (dac bench, extracted layout).
 
