@@ -62,7 +62,7 @@ Each design failure met while building the converter, with its cause and the fix
 - Solver. Every other reversal (six at ss_cold and one at tt in those runs, on inputs of up to 79 mV) came from a fully latched StrongARM, both outputs at the rails for 250 to 400 ns and the sums static, that took its other state in a single step of about 6 ns. Each came right after a step of 29 to 45 ns and 15 to 30 ns before the next phase edge (phi2 or phi2d). The low output of a latched StrongARM is held only through its input pair, which is in weak inversion at the kicked-down sum common mode of ss_cold (0.62 to 0.71 V). A step that reaches into the next edge is rejected with the latch already on its other state, and the shorter retry starts from there. A run of the same deck at ss_cold through SAR step 2 (232 us) with a 2 ns step limit took 2,143 s and 256,893 iterations, kept the decision at 230.0 us that the normal settings reversed 400 ns later, and had no other stray change.
 - Fix. The strobe now ends 56 ns (ff_hot), 70 ns (tt) and 120 ns (ss_cold) after it rises (comp bench), through a starved window stage in therm_phases. The StrongARM is back in reset, which has a single state, long before phi2d moves the sums, and the NOR latch holds bs to the next strobe. The comp bench now judges each decision against the strobe's end (decision_margin_ns 58.7, 103.9 and 47.3 ns at tt, ss_cold and ff_hot) and checks that bs still holds at the end of its period. The 32-cycle runs of the mended macro had no change of bs outside a decision at any corner, and n = 23 for X = 23.98 at ss_cold, so the coarse error is 0 there. The window stage first toggled with the clock in power-down and drew about 18 nA there (idd_pd_na 19.6 nA at tt against 1.7), so its ramp is now held low by pd (3.0 nA at ff_hot).
 - The mended strobe costs the transient about 14 % more Newton iterations (171,077 against 150,486 for the 32-cycle run at ss_cold), because the strobe's end and the StrongARM's reset are one more event a cycle.
-- A strobe that ends when phi1d falls (an inverter on phi1d into the strobe gate, no window stage) was tried as well. It lasted 79 to 180 ns, held the decision margin (90, 164 and 70 ns at tt, ss_cold and ff_hot), had no stray change in the 32-cycle runs at ss_cold and tt, and took 4 to 5 % fewer iterations than the window stage. It was not kept, because it leaves the StrongARM latched for up to 180 ns at ss_cold, which is longer than any quiet stretch in which the reversals were not seen.
+- A strobe that ends when phi1d falls (an inverter on phi1d into the strobe gate, no window stage) was tried as well. It lasted 79 to 180 ns, held the decision margin (90, 164 and 70 ns at tt, ss_cold and ff_hot), had no stray change in the 32-cycle runs at ss_cold and tt, and took 4 to 5 % fewer iterations than the window stage. It was not kept, because it leaves the StrongARM latched for up to 180 ns at ss_cold against 120 ns, and every reversal that the solver made came from a latched StrongARM.
 
 ## Faster transient settings, second study
 
