@@ -1,17 +1,40 @@
 * therm_comp
-* Sign: bs goes high when sump > sumn at the strobe rising edge.
+* Sign: bs goes high when sump > sumn at the strobe rising edge, and holds until the next decision.
 
 .subckt therm_comp vdda vss pd sump sumn strobe bs bsb
 
-* strobe gated by pd
+* strobe gated by pd and by armed
 XMgn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgp pdb pd vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMga stb strobe ga vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgb ga pdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgb ga pdb gb vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMge gb armed vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgc stb strobe vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgd stb pdb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgf stb armed vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMhn clock stb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhp clock stb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* armed: set while the strobe is low, cleared once the SR latch holds the decision
+* The StrongARM is reset as soon as the SR latch agrees with it (ip with q, or in
+* with qb), because a latched StrongARM left waiting for the strobe's end is where
+* the solver jumped to the other state. The strobe's end stays as the time-out.
+XMan strobeb strobe vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMap strobeb strobe vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb1 armedb strobeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb2 armedb armed vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMb3 nb1 strobeb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb4 armedb armed nb1 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc1 armed armedb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc2 armed ip nc1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 nc1 q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc4 armed in nc2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc5 nc2 qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc6 np1 armedb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc7 np2 ip np1 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc8 np2 q np1 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc9 armed in np2 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc10 armed qb np2 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * StrongARM latch
 * sump side pulls outp low first
@@ -29,11 +52,17 @@ XMr2 outn clock vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.12
 XMr3 xp clock vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMr4 xn clock vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output inverters keep the latch loads equal
+* output gates, equal on both sides for equal latch loads
+* stb forces ip and in low before the clock falls, so the dip that the reset puts on
+* the high output (charge shared with its discharged x node) cannot set the SR latch.
 XMop ip outp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoq ip outp vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMor ip stb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMos op stb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMoq ip outp op vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMon in outn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoo in outn vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMot in stb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMou on stb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMoo in outn on vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SR latch, cleared by pd
 XMs1 q in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
