@@ -61,12 +61,13 @@ Each design failure met while building the converter, with its cause and the fix
 - Circuit. The sums are pulled to vss in power-down and nothing resets them before the first phi2d after the release. At the first strobe they sat at 0.13 V, the input pair was off and the StrongARM stayed undecided. It then decided while phi2d drove both sums up to vcm with the strobe still high, 284 ns after the strobe at tt and 443 ns at ss_cold, on the 7 to 9 mV that the sums carried past the pair's threshold. This change came back unchanged in a run with a 2 ns step limit, so the circuit makes it.
 - Solver. Every other reversal (six at ss_cold and one at tt in those runs, on inputs of up to 79 mV) came from a fully latched StrongARM, both outputs at the rails for 250 to 400 ns and the sums static, that took its other state in a single step of about 6 ns. Each came right after a step of 29 to 45 ns and 15 to 30 ns before the next phase edge (phi2 or phi2d). The low output of a latched StrongARM is held only through its input pair, which is in weak inversion at the kicked-down sum common mode of ss_cold (0.62 to 0.71 V). A step that reaches into the next edge is rejected with the latch already on its other state, and the shorter retry starts from there. A run of the same deck at ss_cold through SAR step 2 (232 us) with a 2 ns step limit took 2,143 s and 256,893 iterations, kept the decision at 230.0 us that the normal settings reversed 400 ns later, and had no other stray change.
 - Fix. The strobe now ends 56 ns (ff_hot), 70 ns (tt) and 120 ns (ss_cold) after it rises (comp bench), through a starved window stage in therm_phases. The StrongARM is back in reset, which has a single state, long before phi2d moves the sums, and the NOR latch holds bs to the next strobe. The comp bench now judges each decision against the strobe's end (decision_margin_ns 58.7, 103.9 and 47.3 ns at tt, ss_cold and ff_hot) and checks that bs still holds at the end of its period. The 32-cycle runs of the mended macro had no change of bs outside a decision at any corner, and n = 23 for X = 23.98 at ss_cold, so the coarse error is 0 there. The window stage first toggled with the clock in power-down and drew about 18 nA there (idd_pd_na 19.6 nA at tt against 1.7), so its ramp is now held low by pd (3.0 nA at ff_hot).
-- The mended strobe costs the transient about 14 % more Newton iterations (171,077 against 150,486 for the 32-cycle run at ss_cold), because the strobe's end and the StrongARM's reset are one more event a cycle.
+- The window alone did not end the solver's reversals. The 100-cycle conversions at ss_cold and ff_hot (`make conversion-corners`) counted 8 and 12 stray changes, and a 32-cycle run at ff_hot with the latches' nodes saved showed 5 of 51 decisions reversed about 50 ns after the strobe, a few ns before its end: the latched StrongARM again took its other state in one step of about 2 ns, after steps of about 7 ns, as the window stage switched. So the StrongARM is now reset as soon as the SR latch holds its decision. A latch in therm_comp (armed) is set while the strobe is low and cleared once ip agrees with q or in with qb, and it gates the comparator's clock, so the StrongARM stays latched for 9 to 24 ns after the strobe rises (comp bench) and then sits in reset. The strobe's end remains as the time-out for an input that never resolves. ip and in are also forced low by stb before the clock falls, so the reset of the outputs cannot set the SR latch. The 32-cycle runs at tt, ss_cold and ff_hot then had no stray change, with the same coarse codes and X within one step of the earlier runs.
+- The mended strobe and comparator cost the transient 14 to 18 % more Newton iterations (178,087 against 150,486 for the 32-cycle run at ss_cold, 170,482 against 142,116 at tt), because the strobe's end and the StrongARM's early reset are more events a cycle.
 - A strobe that ends when phi1d falls (an inverter on phi1d into the strobe gate, no window stage) was tried as well. It lasted 79 to 180 ns, held the decision margin (90, 164 and 70 ns at tt, ss_cold and ff_hot), had no stray change in the 32-cycle runs at ss_cold and tt, and took 4 to 5 % fewer iterations than the window stage. It was not kept, because it leaves the StrongARM latched for up to 180 ns at ss_cold against 120 ns, and every reversal that the solver made came from a latched StrongARM.
 
 ## Faster transient settings, second study
 
-- With the strobe mended, three looser settings were run on the 32-cycle conversion at ss_cold, where the latches are held most weakly, against the kept settings (trapezoidal, xmu 0.4, reltol 1e-3, KLU, trtol forced to 1 by the XSPICE devices): 171,077 iterations, 39,804 time points, 1,256 s, coarse code 23, X = 23.98295, no stray change.
+- With the strobe mended (window stage, before the early reset), three looser settings were run on the 32-cycle conversion at ss_cold, where the latches are held most weakly, against the kept settings (trapezoidal, xmu 0.4, reltol 1e-3, KLU, trtol forced to 1 by the XSPICE devices): 171,077 iterations, 39,804 time points, 1,256 s, coarse code 23, X = 23.98295, no stray change.
 
 | Setting | Iterations | Time points | CPU, s | bs changes outside a decision | Coarse code | X |
 |---|---|---|---|---|---|---|
