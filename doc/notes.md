@@ -76,6 +76,7 @@ Each design failure met while building the converter, with its cause and the fix
 | xtrtol 2 | 141,208 | 27,584 | 1,036 | 3 | 22 | 23.81818 |
 
 - In each, the NOR latch took its other state in one step with the StrongARM in reset and nothing at its inputs, either just before phi2d (xtrtol 3, at 170.40 us) or as the strobe ended (reltol 2e-3 and xtrtol 2, about 103 ns after the strobe at 430.1 and 450.1 us), and the SAR then read a wrong code. None was kept, and the kept settings stay. This was the third failed attempt, so the search for a faster setting ends here.
+- The two most promising were run again on the final comparator (early reset), against its own 32-cycle reference runs (178,087 iterations at ss_cold, 175,068 at ff_hot). xtrtol 3 took 38 % fewer iterations (109,677) at ss_cold with the same coarse code and bitstream and no stray change, but int2's state differed by up to 2.05 mV at the sampling instants, over the 0.5 mV allowed, and at ff_hot (103,249 iterations) it read n = 11 against 10. reltol 2e-3 at ff_hot (135,260 iterations) kept n and X but its bitstream left the reference's at cycle 25, after which int1 differed by up to 80 mV. Neither qualifies, so the kept settings stay.
 
 ## Model and its block runs
 
