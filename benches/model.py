@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from seaglass_therm import blocks, decoder, model  # noqa: E402
+from seaglass_therm import blocks, dac, decoder, model  # noqa: E402
 
 FINE_CYCLES = 1024
 NOISE_RUNS = 200
@@ -85,6 +85,16 @@ def main():
     print(f"int1_drift_mv = {1e3 * inputs.drift1:.4f}")
     print(f"int1_gain = {inputs.gain1:.5f}")
     print(f"comp_offset_mv = {1e3 * inputs.comp_trip:.4f}")
+
+    # Block figures of the coarse and inaccuracy budgets, from the same runs. One X unit at
+    # x1 is dVBE after the two integrations of a SAR trial, and the comparator's offset
+    # reaches x1 through the lowest feed-forward gain.
+    dvbe = float(inputs.front.dvbe_at(float(os.environ["SIGNOFF_TEMP"])))
+    print(f"ota1_offset_x = {(inputs.offset1 + 2 * inputs.drift1) / dvbe:.5f}")
+    print(f"comp_offset_x = {inputs.comp_trip / model.FEED_FORWARD_GAIN / dvbe:.5f}")
+    print(f"dac_unit_error_pct = {dac.unit_error_pct(inputs.charges):.5f}")
+    print(f"dac_trim_cold_degc = {dac.trim_error(inputs.charges, dac.COLD_CELSIUS):.5f}")
+    print(f"dac_trim_hot_degc = {dac.trim_error(inputs.charges, dac.HOT_CELSIUS):.5f}")
     print(f"ota1_noise_nv = {1e9 * math.sqrt(inputs.noise_at(worst_celsius).ota1_density):.2f}")
     print(f"noise1_uv = {1e6 * inputs.loop(noise_celsius=worst_celsius).noise1:.2f}")
 
