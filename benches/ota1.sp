@@ -160,12 +160,20 @@ VPCM qpcm 0 dc 0
 .control
 set num_threads=1
 save v(vdda) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vcm) v(topp) v(topn) v(o1p) v(o1n) v(xint1.tailg) v(xint2.vcmfb)
-tran 20n 67.9u
+* The 200 ns step limit of the whole-macro benches. Against a 20 ns limit the
+* margins and gain move by under 0.01 degree and 0.03 dB. vocm moves by up to
+* 2.6 mV, as much as 15, 20 and 25 ns limits scatter it among themselves, because
+* every phase edge leaves an error of that size on the floating top plates.
+tran 20n 67.9u 0 200n
 set plot_tran = $curplot
 let vdd_v = v(vdda)[length(time) - 1]
 set vdd_v = "$&vdd_v"
 save all
 
+* The frozen circuit never converges by plain Newton, so the operating points go
+* straight to gmin stepping, about 130 iterations fewer each. keepopinfo keeps the
+* operating point of each AC run, where the pins are checked.
+option noopiter keepopinfo
 
 * phi2, integrating
 setplot $plot_tran
@@ -241,15 +249,16 @@ let tail1 = v(xint1.tailg)
 let shift2 = $shift1 + ($ta - tail1)*$shift1/(tail1 - $tail0)
 set shift_phi2 = "$&shift2"
 alter @v.xint1.vprobe_cm[dc] = $shift_phi2
-op
-let pin_error_mv = 1000*(abs(v(xint1.tailg) - $ta) + abs(v(o1p) - $op) + abs(v(topp) - $tp))
-echo "pin error (mV) $&pin_error_mv"
 
 alter @v.xint1.vprobe_p[acmag] = 0.5
 alter @v.xint1.vprobe_n[acmag] = 0.5
 alter @v.xint1.vprobe_n[acphase] = 180
 ac dec 40 10 1g
 set plot_tv = $curplot
+setplot previous
+let pin_error_mv = 1000*(abs(v(xint1.tailg) - $ta) + abs(v(o1p) - $op) + abs(v(topp) - $tp))
+echo "pin error (mV) $&pin_error_mv"
+setplot $plot_tv
 let tv = -(v(topp) - v(topn))/(v(xint1.gp) - v(xint1.gn))
 let gain = (v(o1p) - v(o1n))/(v(xint1.gp) - v(xint1.gn))
 alter @v.xint1.vprobe_p[acmag] = 0
@@ -366,15 +375,16 @@ op
 let tail1 = v(xint1.tailg)
 let shift2 = $shift1 + ($ta - tail1)*($shift1 - $shift_phi2)/(tail1 - $tail0)
 alter @v.xint1.vprobe_cm[dc] = $&shift2
-op
-let pin_error_mv = 1000*(abs(v(xint1.tailg) - $ta) + abs(v(o1p) - $op) + abs(v(topp) - $tp))
-echo "pin error (mV) $&pin_error_mv"
 
 alter @v.xint1.vprobe_p[acmag] = 0.5
 alter @v.xint1.vprobe_n[acmag] = 0.5
 alter @v.xint1.vprobe_n[acphase] = 180
 ac dec 40 10 1g
 set plot_tv = $curplot
+setplot previous
+let pin_error_mv = 1000*(abs(v(xint1.tailg) - $ta) + abs(v(o1p) - $op) + abs(v(topp) - $tp))
+echo "pin error (mV) $&pin_error_mv"
+setplot $plot_tv
 let tv = -(v(topp) - v(topn))/(v(xint1.gp) - v(xint1.gn))
 let gain = (v(o1p) - v(o1n))/(v(xint1.gp) - v(xint1.gn))
 alter @v.xint1.vprobe_p[acmag] = 0

@@ -27,17 +27,27 @@ xbias vdda vss pd vbp vbpc vbn vbnc vcm sense therm_bias
 xcore vdda vss pd vbn sense ve1 ve5 therm_core
 xphases vdda vss pd clk phi1 phi1d phi2 phi2d strobe therm_phases
 
-* DAC at rest: every select gate's a output high and b low, as with phi2d low
-xdac vdda vss ve1 ve5 topp topn vdda vss vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss therm_dac
-
 * device under test and its next stages
 xint1 vdda vss pd vbn vbnc vbp vbpc vcm topp topn o1p o1n phi1 phi2 rst1 init therm_int1
 xint2 vdda vss pd vbn vbnc vbp vbpc vcm o1p o1n sump sumn phi1 phi2 phi1d phi2d rst2 bypass init
 + therm_int2
 xcomp vdda vss pd sump sumn strobe bs bsb therm_comp
+
+* DAC at rest
+* Nothing in the array moves here, so the top plates see 31 units to ve1 on the P
+* side, 30 to ve5 and unit 0's N plate to vss on the N side, and the wiring that
+* the extraction puts on them (fF, rounded). Every DAC switch is on or off for the
+* whole run. Standing in for the extracted array cuts a run from about 28 s to 11 s
+* and moves the nominal offset by at most 0.0012 X (ss_cold). Samples do not match
+* the extracted deck's seed for seed, because the draws follow instance order.
+xrestp topp ve1 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 m=31
+xrestn topn ve5 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 m=30
+xrest0n topn vss sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75
+cwirep topp ve1 175f
+cwiren topn ve5 169f
+cwiretp topp vss 78f
+cwiretn topn vss 81f
+cwiretop topp topn 9.6f
 
 * Same integration settings as the whole-macro benches; against Gear at reltol 1e-4
 * they moved x1 by 0.6 uV at tt and took a third of the time.

@@ -160,11 +160,15 @@ VPSN qpsn 0 dc 0.75
 .control
 set num_threads=1
 save v(vdda) v(vbp) v(vbpc) v(vbn) v(vbnc) v(vcm) v(topp) v(topn) v(o1p) v(o1n) v(sump) v(sumn) v(xint2.o2p) v(xint2.o2n) v(xint2.vgp) v(xint2.vgn) v(xint1.tailg) v(xint2.vcmfb)
-tran 20n 77.9u
+* The 200 ns step limit of the whole-macro benches, as in the ota1 bench.
+tran 20n 77.9u 0 200n
 set plot_tran = $curplot
 let vdd_v = v(vdda)[length(time) - 1]
 set vdd_v = "$&vdd_v"
 save all
+
+* gmin stepping at once, and each AC run's operating point kept for the pin check
+option noopiter keepopinfo
 
 * phi1, integrating
 setplot $plot_tran
@@ -271,16 +275,17 @@ op
 let tail1 = v(xint1.tailg)
 let shift2 = $shift1 + ($ta - tail1)*$shift1/(tail1 - $tail0)
 alter @v.xint1.vprobe_cm[dc] = $&shift2
-op
-let pin_error_mv = 1000*(abs(v(xint2.tailg) - $tb) + abs(v(xint2.o2p) - $qp) + abs(v(xint2.gp) - $gp) + abs(v(o1p) - $op))
-let tail_error_mv = 1000*(v(xint1.tailg) - $ta)
-echo "pin error (mV) $&pin_error_mv, int1 tail gate error (mV) $&tail_error_mv, x2 (mV) $x21"
 
 alter @v.xint2.vprobe_p[acmag] = 0.5
 alter @v.xint2.vprobe_n[acmag] = 0.5
 alter @v.xint2.vprobe_n[acphase] = 180
 ac dec 40 10 1g
 set plot_tv = $curplot
+setplot previous
+let pin_error_mv = 1000*(abs(v(xint2.tailg) - $tb) + abs(v(xint2.o2p) - $qp) + abs(v(xint2.gp) - $gp) + abs(v(o1p) - $op))
+let tail_error_mv = 1000*(v(xint1.tailg) - $ta)
+echo "pin error (mV) $&pin_error_mv, int1 tail gate error (mV) $&tail_error_mv, x2 (mV) $x21"
+setplot $plot_tv
 let tv = -(v(xint2.vgp) - v(xint2.vgn))/(v(xint2.gp) - v(xint2.gn))
 let gain = (v(xint2.o2p) - v(xint2.o2n))/(v(xint2.gp) - v(xint2.gn))
 alter @v.xint2.vprobe_p[acmag] = 0
@@ -429,16 +434,17 @@ op
 let tail1 = v(xint1.tailg)
 let shift2 = $shift1 + ($ta - tail1)*$shift1/(tail1 - $tail0)
 alter @v.xint1.vprobe_cm[dc] = $&shift2
-op
-let pin_error_mv = 1000*(abs(v(xint2.tailg) - $tb) + abs(v(xint2.o2p) - $qp) + abs(v(xint2.gp) - $gp) + abs(v(o1p) - $op))
-let tail_error_mv = 1000*(v(xint1.tailg) - $ta)
-echo "pin error (mV) $&pin_error_mv, int1 tail gate error (mV) $&tail_error_mv, x2 (mV) $x22"
 
 alter @v.xint2.vprobe_p[acmag] = 0.5
 alter @v.xint2.vprobe_n[acmag] = 0.5
 alter @v.xint2.vprobe_n[acphase] = 180
 ac dec 40 10 1g
 set plot_tv = $curplot
+setplot previous
+let pin_error_mv = 1000*(abs(v(xint2.tailg) - $tb) + abs(v(xint2.o2p) - $qp) + abs(v(xint2.gp) - $gp) + abs(v(o1p) - $op))
+let tail_error_mv = 1000*(v(xint1.tailg) - $ta)
+echo "pin error (mV) $&pin_error_mv, int1 tail gate error (mV) $&tail_error_mv, x2 (mV) $x22"
+setplot $plot_tv
 let tv = -(v(xint2.vgp) - v(xint2.vgn))/(v(xint2.gp) - v(xint2.gn))
 let gain = (v(xint2.o2p) - v(xint2.o2n))/(v(xint2.gp) - v(xint2.gn))
 alter @v.xint2.vprobe_p[acmag] = 0
