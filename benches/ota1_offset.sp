@@ -34,12 +34,12 @@ xint2 vdda vss pd vbn vbnc vbp vbpc vcm o1p o1n sump sumn phi1 phi2 phi1d phi2d 
 xcomp vdda vss pd sump sumn strobe bs bsb therm_comp
 
 * DAC at rest
-* Nothing in the array moves here, so the top plates see 31 units to ve1 on the P
-* side, 30 to ve5 and unit 0's N plate to vss on the N side, and the wiring that
-* the extraction puts on them (fF, rounded). Every DAC switch is on or off for the
-* whole run. Standing in for the extracted array cuts a run from about 28 s to 11 s
-* and moves the nominal offset by at most 0.0012 X (ss_cold). Samples do not match
-* the extracted deck's seed for seed, because the draws follow instance order.
+* Nothing in the array moves, so every switch in it is on or off for the whole run
+* and the array only loads the top plates: 31 units to ve1 on topp, 30 to ve5 and
+* unit 0's N plate to vss on topn, and the top plates' wiring from the extraction
+* (fF, rounded). This halves the run. Mismatch draws follow instance order, so the
+* stand-in sits last, and the extracted array in the same place read within
+* 0.0032 X of it sample by sample.
 xrestp topp ve1 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 m=31
 xrestn topn ve5 sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75 m=30
 xrest0n topn vss sky130_fd_pr__cap_mim_m3_1 W=7.75 L=7.75

@@ -100,3 +100,67 @@ Each design failure met while building the converter, with its cause and the fix
 - The logic bench first counted the clock edge before a release 1 ns after it, because it checks 2 ns after each edge. It now compares each edge's time with the release time.
 - The reset test sees only output bits. A flop that lost its pd reset but is cleared by init before it reaches an output (the all-bits-equal flag, for one) cannot show up in it.
 - OpenROAD's check_setup reports an input without set_input_delay even when a false path starts at it, so pd and fine_cycles get a nominal input delay as well as their false paths.
+
+## Bench run times
+
+CI runs the ota1, ota2 and bias benches at three corners and ota1_offset at 20 mismatch samples a corner, so ota1_offset's run counts 60 times. The times below are user CPU seconds of one tt run, with the old and the new deck run side by side under the same load (`signoff sim signoff/seaglass_therm.toml BENCH --corner tt -j 1`, schematic cells with the extracted DAC where the bench has it). They vary by a third with the machine's load.
+
+| Bench | Old deck, s | New deck, s | Where the old deck spent its time |
+|---|---|---|---|
+| ota1 | 220 | 131 | transient held to 20 ns steps by its print step (10,500 Newton iterations), 14 operating points of about 480 iterations each |
+| ota2 | 292 | 180 | the same, with a transient of 14,300 to 16,000 iterations |
+| ota1_offset | 42 | 16 | the extracted DAC (248 MOSFETs and 1,450 wiring capacitors), although nothing in it moves |
+| bias | 25 | 14 | 250 µs transient held to 50 ns steps by its print step (13,000 iterations) |
+
+With these times a CI run spends about 32 CPU-min on the four benches instead of 69. The 20-sample ota1_offset runs, made under less load, took 27.7 s a sample with the old deck and 14.2 s with the new one.
+
+### OTA benches
+
+`tran 20n 67.9u` gives ngspice no step limit of its own, so it limits every step to the 20 ns print step. The transient now has the 200 ns limit of the whole-macro benches and takes 4,400 to 4,800 iterations in ota1 and 8,000 to 8,900 in ota2. The operating points after it skip plain Newton, which never converged on the frozen circuit, and start gmin stepping at once. The op that only checked the pins is gone as well, because `keepopinfo` keeps the operating point of each AC run and the pin errors are read from the first one of each phase. With 20 AC points a decade instead of 40, ota2's pm_cm_deg moved by 0.03° at ss_cold, so the sweeps keep 40.
+
+| Figure (old → new) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1 pm_diff_deg | 89.572 → 89.574 | 91.442 → 91.442 | 89.606 → 89.605 |
+| ota1 pm_cm_deg | 92.061 → 92.058 | 107.594 → 107.595 | 91.334 → 91.333 |
+| ota1 gain_db | 77.060 → 77.051 | 75.738 → 75.737 | 70.935 → 70.962 |
+| ota1 vocm_mv | 767.58 → 764.95 | 771.00 → 771.02 | 768.98 → 769.68 |
+| ota2 pm_diff_deg | 79.570 → 79.569 | 80.755 → 80.755 | 78.804 → 78.801 |
+| ota2 pm_cm_deg | 77.121 → 77.143 | 75.065 → 75.061 | 78.743 → 78.737 |
+| ota2 gain_db | 76.408 → 76.385 | 74.610 → 74.609 | 73.067 → 73.073 |
+| ota2 vocm_mv | 782.58 → 780.45 | 780.00 → 779.85 | 791.22 → 790.93 |
+
+vocm moves by up to 2.6 mV, but the old decks did not know it better than that. Every phase edge leaves a numerical error of about a millivolt on the floating top plates, and the step sequence decides its sign, so step limits close to the old one scatter vocm as much (transient only, otherwise the old decks):
+
+| Step limit | ota1 tt | ota1 ss_cold | ota1 ff_hot | ota2 tt | ota2 ss_cold | ota2 ff_hot |
+|---|---|---|---|---|---|---|
+| 15 ns | 766.67 | 771.50 | 768.85 | 782.47 | 779.65 | 790.16 |
+| 20 ns (old) | 767.58 | 771.00 | 768.98 | 782.58 | 780.00 | 791.22 |
+| 25 ns | 765.14 | 770.98 | 769.31 | 779.96 | 780.04 | 791.57 |
+| 200 ns (new) | 764.95 | 771.02 | 769.68 | 780.45 | 779.85 | 790.93 |
+
+The gain follows vocm a little at ff_hot, where x1 sits at −135 mV, which is where its 0.03 dB comes from. The ota2 figures ran on therm_comp with its early reset, the ota1 figures do not depend on it.
+
+### ota1_offset
+
+This bench holds the DAC at rest, so every switch in it is on or off for the whole run and the array only loads the top plates. The deck now stands in for it with 31 units from topp to ve1, 30 units from topn to ve5, unit 0's N plate from topn to vss, and the top plates' wiring from the extraction (175 fF and 169 fF to their own bottom plates, 78 fF and 81 fF to vss, 9.6 fF between them). Mismatch draws follow the order of instances, so a deck without the array draws other samples for every cell after it. To compare sample by sample, we also ran the old deck with the extracted array moved to the end of the netlist, where the stand-in now sits, so the two draw the same samples for every other cell. offset_x in X units, mean ± 3σ of 20 samples, on therm_comp before its early reset:
+
+| Deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| extracted array ahead of int1 (old) | −0.009 ± 0.240 | −0.013 ± 0.312 | −0.006 ± 0.199 |
+| extracted array last | −0.028 ± 0.239 | −0.037 ± 0.310 | −0.022 ± 0.199 |
+| stand-in last (new) | −0.028 ± 0.239 | −0.036 ± 0.310 | −0.022 ± 0.199 |
+
+Sample by sample the stand-in reads at most 0.0032 X away from the extracted array (0.0012 X on average at ss_cold). Without mismatch the old deck reads 0.0018, 0.0009 and 0.0027 X at tt, ss_cold and ff_hot, and the new one 0.0020, 0.0021 and 0.0027 X. The order of the draws alone moves the ±3σ bounds by up to 0.025 X, which is about how well 20 samples fix them. With the present therm_comp the new deck reads −0.266 to 0.211, −0.346 to 0.274 and −0.220 to 0.178 X (`signoff sim signoff/seaglass_therm.toml ota1_offset --samples 20`).
+
+### bias
+
+The transient now has a 200 ns step limit instead of its 50 ns print step. start_us moved from 26.40, 31.34 and 21.13 µs to 26.38, 31.31 and 21.11 µs, and ve_settle_us from 17.34, 18.31 and 16.89 µs to 17.31, 18.27 and 16.86 µs at tt, ss_cold and ff_hot. pm_deg (67.93°, 72.55°, 64.93°) and headroom_mv (131.7, 119.9, 50.9 mV) come from the operating point and the AC runs, which did not change. A 500 ns limit moved both times by up to 0.16 µs.
+
+### Tried and dropped
+
+- reltol 1e-3 for the OTA transients at the 20 ns limit saved 11 % of the iterations and moved vocm as far as the longer step does. Device bypass broke the AC operating point (ota1's gain read 1.7 dB).
+- KLU cut the ota1 transient by a third, but phi1's operating points took four times the iterations under it unless the solver was switched back to Sparse after the transient, and ota1's gain at ff_hot moved by 0.05 dB.
+- trtol 1 or 0.3, chgtol 1e-16 or 1e-17, and Gear, each with the 200 ns limit, came closer to the 20 ns vocm only where they took about as many iterations as the 20 ns limit.
+- Source stepping for the first operating point, which is where ngspice ends up at ss_cold anyway, saved only 100 iterations at tt and started the floating nodes elsewhere (vocm +0.9 mV).
+- gminfactor 3 saved a third of ota1's operating-point iterations, but ota2's took five times as many at ff_hot.
+- A stand-in for the DAC in the OTA benches was not tried. There 16 units move at every phi2d, and the switches' resistance and the top plates' wiring set the feedback factor that the margins depend on (124° at ss_cold with switches that did not conduct, 91° with the present ones).
