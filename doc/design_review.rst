@@ -36,7 +36,7 @@ The plan of the converter was reviewed before any circuit existed, by working co
      - major
      - The macro's transient could take 8 to 17 min a corner and CI about 35 min on 8 cores.
      - At most 1200 MOSFETs and 10 min a corner for the transient.
-     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (863). The timed conversion runs in the README are over the 10 min budget, which stands in signoff/pending (``conversion_runtime``) with the settings tried. The model takes unit charges and every other parameter from short block runs (34 to 44 s a sample with six runs side by side, against the plan's 30 s), the agreement bench's transistor run has 32 fine cycles (1.05 ms against 2.43 ms), and the planted faults sit on short benches without samples (comp_decision, systematic_error, logic_bench, and the layout's LVS). The README records the whole CI run's time.
+     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (863). The timed conversion runs in the README are over the 10 min budget, which stands in signoff/pending (``conversion_runtime``) with the settings tried. The model takes unit charges and every other parameter from short block runs (34 to 44 s a sample with six runs side by side, against the plan's 30 s), the agreement is read from the conversion bench's own run, which has 32 fine cycles at ss_cold and ff_hot, and the planted faults sit on short benches without samples (comp_decision, systematic_error, logic_bench, and the layout's LVS). The README records the whole CI run's CPU time, and what is over stands in signoff/pending (``ci_cpu``).
    * - R6
      - minor
      - The coarse budget left out OTA1's offset at o1 and single-cycle noise.
@@ -110,13 +110,13 @@ The landed cells and benches were run again at conditions that CI did not run, a
    * - L1
      - major
      - On a machine of the same kind about 2.5 times slower, the conversion transient outran signoff's 30 min time-out, which voids the conversion, wake-up and current rows.
-     - Every long bench has a time-out of three times its run as timed on the machine of the session (conversion 150 min, early_release 30 min). Transient settings were tried on a 640 µs slice of the macro, and none cut the time without changing the bitstream (doc/notes.md), so the runtime item stays open.
+     - Every long bench has a time-out of three times its run as timed on the machine of the session (conversion 150 min, early_release 35 min). Transient settings were tried on a 640 µs slice of the macro, and none cut the time without changing the bitstream (doc/notes.md), so the runtime item stays open.
      - conversion and early_release benches timed in the README on the machine of the session; ``conversion_runtime`` in signoff/pending.
    * - L2
      - major
      - At ss_cold with pd released just before an edge, the StrongARM's nfet_01v8 pair was barely on at the kicked-down summing common mode (about 0.65 V) and had not resolved −8 mV when phi2d disturbed the sums, so n = 25 for X = 23.99.
-     - With three-cycle SAR steps on the current cells the miss no longer occurs. The nfet_01v8 pair resolves 1 mV in 16 ns at ss_cold even at the lowest summing common mode (0.61 V after the kick), 411 ns before phi2d. An nfet_01v8_lvt pair was faster, but its larger kick raised the offset past its line, so the pair was kept. A latched StrongARM can still jump to its other state in one time step under the trapezoidal settings of the long runs (doc/notes.md).
-     - comp bench at every corner (row comp_decision, ``decision_margin_ns`` 264, 411 and 214 ns at tt, ss_cold and ff_hot), early_release bench at every corner (row early_release_coarse, 0 at every corner, extracted DAC).
+     - With three-cycle SAR steps on the current cells the miss no longer occurs. The nfet_01v8 pair resolves 1 mV in 16 ns at ss_cold even at the lowest summing common mode (0.61 V after the kick), 411 ns before phi2d. An nfet_01v8_lvt pair was faster, but its larger kick raised the offset past its line, so the pair was kept. A latched StrongARM could still jump to its other state in one time step under the trapezoidal settings of the long runs, which V4 below mends.
+     - comp bench at every corner (row comp_decision, ``decision_margin_ns`` 57.0, 100.6 and 45.9 ns before the strobe's end at tt, ss_cold and ff_hot, with 1 mV decided in 19.1 ns at ss_cold), early_release bench at every corner (row early_release_coarse, 0 at every corner, extracted DAC).
    * - L3
      - major
      - The core's W=2 L=4 unit sources give ΔVBE an error of about 0.57 mV (1σ), which a one-point PTAT trim leaves at about 2.8 °C (3σ) at the ends of the range, against the 3.0 °C row.
@@ -152,3 +152,58 @@ The landed cells and benches were run again at conditions that CI did not run, a
      - int1 and int2 carry bench fixtures (0 V probe sources, 0 A injection sources, pin inductors) that LVS will refuse once they are drawn.
      - They stay while the cells are schematic. Only the DAC is drawn, and it carries none.
      - Not covered yet: neither cell is drawn.
+
+Review of the third landing
+---------------------------
+
+The whole design was read again once the specification stood, a clean-clone CI run of main was made beside it, and bs was read against the clock in every whole-macro record of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - major
+     - CI took 45 min on 8 cores and 340 CPU-min, most of it in three whole-macro transients a corner, which a two-core machine cannot run within CI's 120 min. No record was read for comparator changes between decisions, so a solver jump showed only when it happened to move n or X.
+     - The agreement row reads the conversion bench's own run, which runs the model's block runs at its corner first, and the 32-cycle agreement bench is gone. Every whole-macro record counts changes of bs outside the decision windows (``bs_stray``, held at 0). Looser transient settings were tried again against that count and all three failed (doc/notes.md), so the kept settings stay.
+     - rows conversion_bs_stray and early_release_bs_stray at every corner; row agreement from ``conversion.x_diff_degc``; tests/test_measure.py for the stray count; CPU of a clean-clone CI run in the README, and ``ci_cpu`` and ``conversion_runtime`` in signoff/pending where it is over.
+   * - V2
+     - minor
+     - The model printed the magnitude of the worst trimmed error, so mean + 3σ of that folded figure stood for about 2.6σ of the signed error.
+     - The model also prints the signed error after trim at −40 and 85 °C, and each gets a row with mean ± 3σ within ±3.0 °C. The locked row stays as it is.
+     - model bench, 20 samples at every corner: rows inaccuracy_cold and inaccuracy_hot; tests/test_model.py keeps the sign of a known error at each end.
+   * - V3
+     - minor
+     - The resolution row names the worst over −40 to 85 °C, but the model took it at the corner's own temperature only.
+     - The emitters' and OTA1's noise and kT/C run at −40, 27 and 85 °C at every corner, and the worst of the three is the row's figure (−40 °C in every run so far).
+     - model bench at every corner (row resolution); tests/test_model.py picks the worst of unequal values in every order.
+   * - V4
+     - blocker
+     - The comparator reversed decisions 300 to 450 ns after the strobe, as phi2d reset the sums with the strobe still high, once on SAR step 2 at ss_cold (n = 24 for X = 23.98).
+     - Two causes were found with the latches' nodes saved. After a release the sums start at 0.13 V, and the StrongARM decided while phi2d drove them to vcm (the circuit). Every other reversal was a fully latched StrongARM jumping to its other state in one time step, which a 2 ns step limit removed (the solver). The strobe now ends 56 to 120 ns after it rises, so the StrongARM is back in reset while the sums move, and the StrongARM is reset as soon as the NOR latch holds its decision (9 to 24 ns after the strobe rises), because a StrongARM left latched until the strobe's end still jumped at ff_hot.
+     - comp bench at every corner (row comp_decision, judged against the strobe's end, with bs checked at the end of its period); rows conversion_bs_stray and early_release_bs_stray at every corner; ``coarse_error`` of the conversion bench (0 at ss_cold); doc/notes.md for the runs that told the causes apart.
+
+Review of the DEM mode and the CI budget
+----------------------------------------
+
+The DEM mode is not built yet. Of this review's findings, only the one on CI's budget is acted on so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D3
+     - major
+     - Dropping the agreement's transistor runs alone left about 287 CPU-min, at least 143 min on two cores against CI's 120.
+     - The typical conversion keeps 100 fine cycles, and the conversion runs 32 fine cycles at ss_cold and ff_hot. ``make conversion-corners`` runs the 100-cycle conversion at those two corners, and its results are recorded in the README. Block benches were made cheaper where their figures do not move.
+     - CPU of a clean-clone CI run and of its longest bench in the README; ``make conversion-corners`` results in the README.

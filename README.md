@@ -4,7 +4,7 @@ seaglass-therm is a temperature-to-digital converter macro for a passive RFID ta
 
 Every analog block is hand-written SPICE at transistor level on the kit's devices, and the control logic is SystemVerilog, cosimulated in ngspice through d_cosim and Verilator. The capacitor DAC and its switches are drawn by a gdstk script (layout/therm_dac.py), signed off in Magic and KLayout DRC and netgen LVS by signoff/therm_dac.toml, and every bench runs its extracted netlist.
 
-A Python model of the loop's errors and noise (seaglass_therm/model.py) takes its parameters from short block runs at each corner and mismatch sample and gives the inaccuracy and the resolution, and an agreement bench holds its X against a transistor conversion. The controller has a self-checking testbench, a reset test in Icarus and a sky130_fd_sc_hd OpenROAD flow (flow/). doc/datasheet.md describes the macro for a chip integrator.
+A Python model of the loop's errors and noise (seaglass_therm/model.py) takes its parameters from short block runs at each corner and mismatch sample and gives the inaccuracy and the resolution, and the conversion bench runs the same block runs at its corner and holds the model's X against the transistors'. The controller has a self-checking testbench, a reset test in Icarus and a sky130_fd_sc_hd OpenROAD flow (flow/). doc/datasheet.md describes the macro for a chip integrator.
 
 ## Block diagram
 
@@ -26,15 +26,15 @@ A Python model of the loop's errors and noise (seaglass_therm/model.py) takes it
 | therm_dac_sel | spice/therm_dac_sel.spice | per-unit select gates of the DAC, a_i = !(phi2d & (lo_i \| (hi_i & bs))) and its complement b_i |
 | therm_int1 | spice/therm_int1.spice | telescopic OTA with SC CMFB as a correlated-double-sampling integrator, Cint of four units a side |
 | therm_int2 | spice/therm_int2.spice | half-current OTA integrator and the feed-forward network that puts x1 + x2 on the comparator |
-| therm_comp | spice/therm_comp.spice | StrongARM latch and SR latch that holds bs for a period, reset low in power-down |
-| therm_phases | spice/therm_phases.spice | non-overlapping four-phase generator and comparator strobe |
+| therm_comp | spice/therm_comp.spice | StrongARM latch, reset as soon as the SR latch holds its decision, and the SR latch that holds bs until the next decision, reset low in power-down |
+| therm_phases | spice/therm_phases.spice | non-overlapping four-phase generator and a comparator strobe that ends 56 to 120 ns after the falling clock edge |
 | therm_analog | spice/therm_analog.spice | ties the cells together with the controller's output stage on vddd (used by the benches, not a sign-off cell) |
 | therm_ctrl | rtl/therm_ctrl.sv | wake synchroniser, SAR, fine sequencing |
 | decoder | seaglass_therm/decoder.py | X and temperature from the coarse code and the bitstream (product code) |
 
 ## Operation
 
-One 20 µs period of the 50 kHz clock is one cycle. The clock is high in phi1, when int1 auto-zeroes, and low in phi2, when the DAC's selected bottom plates move and int1 integrates 0.5·(VBE − k·ΔVBE). At the end of phi2, int2 samples x1 and its feed-forward capacitors hold it, so the comparator, strobed at the falling clock edge, sees x1 + x2. bs is held for a whole period and selects the DAC's hi units directly, so unit i is moved when lo_i or (hi_i and bs).
+One 20 µs period of the 50 kHz clock is one cycle. The clock is high in phi1, when int1 auto-zeroes, and low in phi2, when the DAC's selected bottom plates move and int1 integrates 0.5·(VBE − k·ΔVBE). At the end of phi2, int2 samples x1 and its feed-forward capacitors hold it, so the comparator, strobed at the falling clock edge, sees x1 + x2. The StrongARM is reset as soon as its SR latch holds the decision, and the strobe itself ends 56 to 120 ns after it rises, long before phi2d resets the sums, so the comparator is never latched while its inputs move. bs is held for a whole period and selects the DAC's hi units directly, so unit i is moved when lo_i or (hi_i and bs).
 
 After pd falls, init leaves a four-flop synchroniser, so the first SAR step starts 60 to 80 µs after the release, whatever its phase. Each of the five SAR steps takes three cycles: int1 is reset and integrates trial k in the first, integrates it again in the second, and the comparator decides on the held x1 in the third. Two integrations double the signal against OTA1's offset at o1 and the comparator's offset, which are what limit the coarse decision. The fine conversion then runs for fine_cycles cycles with lo = n − 1 and hi = n + 2, and hands out one bit a cycle. The host decodes
 
@@ -58,15 +58,18 @@ for N fine bits, the first bit weighing most, and converts X with α = 15.19, A 
 
 ## Results
 
-The figures below come from the schematics of every cell except therm_dac, which is drawn and simulated as extracted by signoff (capacitance only). Each names the bench run with `signoff sim signoff/seaglass_therm.toml BENCH --corner tt,ss_cold,ff_hot` on the machine of this session, and the mismatch rows ran with `--samples 20`. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low). The model's rows come from the model bench, whose parameters are block runs at the same corner and sample. The controller's rows come from RTL in Icarus and from the routed layout of the flow. The datasheet (doc/datasheet.md) gathers every row with its plots.
+The figures below come from the schematics of every cell except therm_dac, which is drawn and simulated as extracted by signoff (capacitance only). They come from a clean-clone CI run of this landing's benches (`.ci/run`, `signoff run` on both configurations) on the machine of this session, and the 100-cycle conversions at ss_cold and ff_hot from `make conversion-corners` beside it. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low). Mismatch rows ran 20 fixed-seed samples a corner. The conversion runs 100 fine cycles at tt and 32 at ss_cold and ff_hot, and the model's rows come from the model bench, whose parameters are block runs at the same corner and sample. The controller's rows come from RTL in Icarus and from the routed layout of the flow. The datasheet (doc/datasheet.md) gathers every row with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| conversion_typical: X error from code and bitstream, °C | ≤ 0.3 | 0.0086 | n/a | n/a | conversion |
-| conversion: X error, °C | ≤ 0.3 | 0.0086 | 0.0000 | 0.0067 | conversion |
+| conversion_typical: X error from code and bitstream, °C | ≤ 0.3 | 0.0025 | n/a | n/a | conversion |
+| conversion: X error, °C (32 fine cycles at ss_cold and ff_hot) | ≤ 0.3 | 0.0025 | 0.0024 | 0.0278 | conversion |
 | wake_up, µs | ≤ 100 | 79.9 | 79.9 | 79.9 | conversion |
-| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.69 | 1.36 | 2.99 | conversion |
-| active_current on vdda, µA | ≤ 25 at tt | 11.87 | 7.78 | 16.56 | conversion |
+| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.73 | 1.36 | 3.04 | conversion |
+| active_current on vdda, µA | ≤ 25 at tt | 11.90 | 7.79 | 16.60 | conversion |
+| agreement: the model's X against the transistors' X of the same conversion, °C | ≤ 0.3 | 0.0000 | 0.0361 | 0.0815 | conversion (model, and schematic with extracted DAC) |
+| conversion_bs_stray (project row): bs changes outside the decision windows | 0 | 0 | 0 | 0 | conversion |
+| early_release_bs_stray (project row): the same from wake-up through the SAR | 0 | 0 | 0 | 0 | early_release |
 | ota1_phase_margin, ° | ≥ 60 | 89.6 | 91.4 | 89.6 | ota1 |
 | ota1_cm_phase_margin, ° | ≥ 45 | 92.1 | 107.6 | 91.3 | ota1 |
 | ota2_phase_margin, ° | ≥ 45 | 79.6 | 80.8 | 78.8 | ota2 |
@@ -76,19 +79,20 @@ The figures below come from the schematics of every cell except therm_dac, which
 | early_release_first_step (project row), µs | 60 to 80 | 60.1 | 60.1 | 60.1 | early_release |
 | early_release_coarse (project row), n − floor(X) | −1 to +1 | 0 | 0 | 0 | early_release |
 | emitters_settled (project row): ve1 and ve5 within 0.1 % after pd release, µs | ≤ 60 | 17.3 | 18.3 | 16.9 | bias |
-| comp_decision (project row): strobe-to-phi2d time left after the slowest decision, ns | ≥ 0 | 263.7 | 410.9 | 214.3 | comp |
-| ota1_offset (project row): int1's offset at o1 after two integrations, X, mean ± 3σ | ±0.35 | −0.21 to 0.20 | −0.28 to 0.25 | −0.18 to 0.17 | ota1_offset |
-| comp_offset (project row): comparator offset referred to x1, X, mean ± 3σ | ±0.25 | −0.16 to 0.19 | −0.20 to 0.23 | −0.14 to 0.17 | comp_offset |
+| comp_decision (project row): time left after the slowest decision before the strobe ends, ns | ≥ 0 | 57.0 | 100.6 | 45.9 | comp |
+| ota1_offset (project row): int1's offset at o1 after two integrations, X, mean ± 3σ | ±0.35 | −0.27 to 0.21 | −0.346 to 0.27 | −0.22 to 0.18 | ota1_offset (DAC at rest stood in for) |
+| comp_offset (project row): comparator offset referred to x1, X, mean ± 3σ | ±0.25 | −0.13 to 0.10 | −0.16 to 0.13 | −0.12 to 0.09 | model (comparator deck) |
 | core_trim_cold (project row): error at −40 °C after trim from the 1:5 ratio, °C, mean ± 3σ | ±0.5 | −0.25 to 0.21 | −0.28 to 0.23 | −0.23 to 0.19 | core |
 | core_trim_hot (project row): the same at 85 °C, °C, mean ± 3σ | ±0.5 | −0.18 to 0.21 | −0.19 to 0.23 | −0.16 to 0.19 | core |
-| dac_trim_cold (project row): error at −40 °C after trim from the unit charges, °C, mean ± 3σ | ±0.3 | −0.027 to 0.034 | −0.027 to 0.034 | −0.027 to 0.035 | dac (extracted) |
-| dac_trim_hot (project row): the same at 85 °C, °C, mean ± 3σ | ±0.3 | −0.047 to 0.056 | −0.046 to 0.055 | −0.047 to 0.056 | dac (extracted) |
+| dac_trim_cold (project row): error at −40 °C after trim from the unit charges, °C, mean ± 3σ | ±0.3 | −0.027 to 0.034 | −0.027 to 0.034 | −0.027 to 0.035 | model (extracted DAC) |
+| dac_trim_hot (project row): the same at 85 °C, °C, mean ± 3σ | ±0.3 | −0.047 to 0.056 | −0.046 to 0.055 | −0.047 to 0.056 | model (extracted DAC) |
 | dac_systematic (signoff/therm_dac.toml): error after trim from the drawn array, no mismatch, °C | ≤ 0.03 | 0.0012 | 0.0013 | 0.0011 | dac (extracted) |
 | inaccuracy: largest error after the one-point trim, −40 to 85 °C, °C, mean + 3σ of 20 samples | ≤ 3.0 (stretch ≤ 2.0) | 1.32 | 1.13 | 1.48 | model |
-| untrimmed_error (stretch, printed): largest error before trim, °C, mean + 3σ | none | 2.37 | 2.22 | 2.56 | model |
-| systematic_error (project row): largest error after trim with nominal devices, °C | ≤ 0.8 | 0.034 | 0.094 | 0.113 | model |
-| resolution: rms noise for 1024 fine cycles at the corner's temperature, °C (estimate from .noise) | ≤ 0.1 (stretch ≤ 0.05) | 0.044 | 0.053 | 0.039 | model |
-| agreement: the model's X against the transistors' X from a 32-cycle conversion, °C | ≤ 0.3 | 0.0000 | 0.0361 | 0.0815 | agreement (model, and schematic with extracted DAC) |
+| inaccuracy_cold (project row): signed error after trim at −40 °C, °C, mean ± 3σ | ±3.0 | −1.56 to 1.04 | −1.43 to 1.14 | −1.67 to 0.98 | model |
+| inaccuracy_hot (project row): signed error after trim at 85 °C, °C, mean ± 3σ | ±3.0 | −0.78 to 1.21 | −0.85 to 1.11 | −0.72 to 1.30 | model |
+| untrimmed_error (stretch, printed): largest error before trim, °C, mean + 3σ | none | 2.33 | 2.15 | 2.47 | model |
+| systematic_error (project row): largest error after trim with nominal devices, °C | ≤ 0.8 | 0.035 | 0.094 | 0.113 | model |
+| resolution: rms noise for 1024 fine cycles, worst of −40, 27 and 85 °C, °C (estimate from .noise) | ≤ 0.1 (stretch ≤ 0.05, missed) | 0.056 | 0.053 | 0.057 | model |
 | logic_bench: failed checks of the controller's bench | 0 | 0 | n/a | n/a | logic (RTL in Icarus) |
 | logic_checks: checks made | ≥ 1000 | 360109 | n/a | n/a | logic (RTL in Icarus) |
 | reset_test: output bits unknown after pd | 0 | 0 | n/a | n/a | reset (RTL in Icarus) |
@@ -96,37 +100,54 @@ The figures below come from the schematics of every cell except therm_dac, which
 | flow_setup_slack, slow and fast corners, 5 % derate, ns | ≥ 0 | 993.39 | n/a | n/a | flow (routed layout) |
 | flow_hold_slack, slow and fast corners, 5 % derate, ns | ≥ 0 | 0.230 | n/a | n/a | flow (routed layout) |
 
-The three comparator figures, the OTA figures, bias and core come from runs of those benches made while the other cells were final. The offsets in X units use ΔVBE at the corner's temperature, which is what x1 moves by per unit of X after the two integrations of a SAR step. Together with the DAC's 0.19 X and 0.13 X of noise, the coarse decision's terms add up to 0.43 X at ss_cold (root sum of squares of the larger sides), inside the 0.5 X budget and the 0.7 X that the guard units tolerate. The mismatch rows ran at the three corners with `signoff sim signoff/seaglass_therm.toml ota1_offset comp_offset core dac --samples 20`.
+The offsets in X units use ΔVBE at the corner's temperature, which is what x1 moves by per unit of X after the two integrations of a SAR step. The comparator's offset is now read by the model bench from its own run of the comparator's offset deck, and the DAC's trim errors from its own run of the DAC deck (on the extracted array, at a looser tolerance that moves no unit charge by more than 5 ppm), so those rows need no sample runs of their own. ota1_offset stands in for the DAC at rest with its units and the top plates' extracted wiring, which reads within 0.0032 X of the extracted array sample by sample (doc/notes.md). Its ss_cold bound, −0.346 X, sits close to the −0.35 X line. The order of the mismatch draws alone moves that bound by up to 0.025 X, so the row has little margin there. Together with the DAC's 0.19 X and 0.13 X of noise, the coarse decision's terms add up to 0.43 X at ss_cold (root sum of squares), inside the 0.5 X budget and the 0.7 X that the guard units tolerate.
 
 The signoff models draw mismatch for the substrate PNPs too (2.5 % of BF and 0.22 % of IS, 1σ) and 0.47 %·µm for cap_mim_m3_1, about 0.06 % for a unit. The PNPs alone leave 1.3 °C at −40 °C and 1.0 °C at 85 °C (3σ) after the trim (core bench, `emitter_trim_*`). The core rows hold the current-ratio share alone, which is what the core's budget line covers.
 
-The model's rows ran with `signoff sim signoff/seaglass_therm.toml model --corner tt,ss_cold,ff_hot --samples 20` (build/work/s8/model20b on the machine of this session). Each run simulates the core's VBE(T) from −40 to 85 °C, OTA1's operating point and .noise, int1's offset, leak and charge a cycle with OTA2's operating point, the extracted DAC's unit charges and the comparator's offset, all at the run's corner and seed, and feeds them to seaglass_therm/model.py. The trimmed error is almost all the front end's (the PNPs' mismatch, which the simulated models draw, so the model adds none, and the core's 1:5 ratio, 0.19 to 0.23 °C mean + 3σ). The DAC's unit charges add at most 0.06 °C, and finite OTA gain, int1's leak and its charge a cycle under 0.001 °C each. With each sample's OTA1 and comparator offsets the SAR never left the guard range. The resolution is mostly the PNPs' flicker noise and is an estimate, because ngspice has no periodic noise analysis. The model also prints what a common shift of the PNPs' XTI by the kit's commented 0.3 would leave after the trim, 0.46 °C, for information and not applied (doc/design_review.rst, L5). The plots are in doc/datasheet.md.
+Each model run simulates the core's VBE(T) from −40 to 85 °C, the emitters' and OTA1's noise at −40, 27 and 85 °C, OTA1's operating point, int1's offset, leak and charge a cycle with OTA2's operating point, the extracted DAC's unit charges and the comparator's offset, all at the run's corner and seed, and feeds them to seaglass_therm/model.py. The locked inaccuracy row holds the largest magnitude, whose mean + 3σ understates a zero-mean spread (2.61σ), so inaccuracy_cold and inaccuracy_hot hold the signed errors at the two ends. The trimmed error is almost all the front end's (the PNPs' mismatch and the core's 1:5 ratio). The resolution is worst at −40 °C at every corner, mostly the PNPs' flicker noise, and is an estimate, because ngspice has no periodic noise analysis. It misses the 0.05 °C stretch goal at every corner now that it is taken at the worst temperature. The model also prints what a common shift of the PNPs' XTI by the kit's commented 0.3 would leave after the trim, 0.46 °C, for information and not applied (doc/design_review.rst, L5).
 
-The agreement row ran with `signoff sim signoff/seaglass_therm.toml agreement --corner tt,ss_cold,ff_hot -j 3`. The model read X = 15.69318, 23.97727 and 10.89205, and the transistors 15.69318, 23.98295 and 10.88636 from their code and bitstream, against VBE/ΔVBE of 15.69223, 23.98257 and 10.89399 at the sampling instants. With 32 fine cycles one step of X is worth 0.036, 0.058 and 0.081 °C at ss_cold, tt and ff_hot, so every difference is within one step. Its transistor run took about 16 min of CPU a corner.
+The agreement row is read from the conversion bench's own run. The bench runs the model's block runs at its corner and the model's conversion with the same number of fine cycles before the transient, so the model read X = 15.69248, 23.97727 and 10.89773 against 15.69248, 23.98295 and 10.89205 from the transistors' code and bitstream (VBE/ΔVBE 15.69223, 23.98257 and 10.89399). With 32 fine cycles one step of X is worth 0.036 and 0.081 °C at ss_cold and ff_hot, so both differences are one step.
+
+### Comparator decisions
+
+In earlier records the comparator reversed decisions 300 to 450 ns after the strobe, once on a SAR step at ss_cold. Two causes were found with the latches' nodes saved (doc/notes.md). After a wake the sums start near vss, and the StrongARM decided late while phi2d drove them to vcm with the strobe still high, which is the circuit's doing. Every other reversal was a fully latched StrongARM that took its other state in one time step, which disappeared in a run with a 2 ns step limit, so the solver made it. The strobe now ends 56 to 120 ns after it rises, and the StrongARM is reset as soon as its SR latch holds the decision, 9 to 24 ns after the strobe rises. Every whole-macro bench counts bs changes outside the decision windows (a window is 150 ns from each strobe rise, one change allowed), and that count is 0 in every run of this landing. coarse_error is now 0 at ss_cold, where the reversal on SAR step 2 had made it +1.
+
+### 100-cycle conversions at ss_cold and ff_hot
+
+`make conversion-corners` runs the conversion bench with 100 fine cycles at ss_cold and ff_hot (build/conversion-corners). It ran beside the CI run below, on the same commit, and every figure met its row.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| x_error_degc | 0.0013 | 0.0067 |
+| x_diff_degc (agreement) | 0.0076 | 0.0170 |
+| coarse_error | 0 | 0 |
+| bs_stray | 0 | 0 |
+| wake_us | 79.9 | 79.9 |
+| idd_pd_na | 1.36 | 3.04 |
+| idd_active_ua | 7.79 | 16.60 |
 
 Figures printed for information by the same runs:
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| X from code and bitstream (x_code) | 15.693 | 23.983 | 10.894 | conversion |
-| coarse_error, n − floor(X) | 0 | +1 (X = 23.983, within the guard range) | 0 | conversion |
-| int1 peak swing, mV differential | 75.6 | 79.7 | 67.3 | conversion |
-| int2 peak swing, mV differential | 142.0 | 173.7 | 137.2 | conversion |
-| OTA1 DC gain, dB | 77.1 | 75.7 | 70.9 | ota1 |
+| X from code and bitstream (x_code) | 15.692 | 23.983 | 10.892 | conversion |
+| coarse_error, n − floor(X) | 0 | 0 | 0 | conversion |
+| int1 peak swing, mV differential | 49.5 | 35.4 | 58.8 | conversion |
+| int2 peak swing, mV differential | 57.2 | 50.0 | 73.3 | conversion |
+| vdda current in power-down and through the SAR, nA and µA | 1.78, 11.87 | 1.40, 7.78 | 3.12, 16.60 | early_release |
+| OTA1 DC gain, dB | 77.1 | 75.7 | 71.0 | ota1 |
 | least VDS − VDSAT in the PTAT loop, mV | 131.7 | 119.9 | 50.9 | bias |
-| least VDS − VDSAT in the core's sources and cascodes, mV | 319.6 | 154.9 | 363.1 | bias |
-| vdda current of bias and core, µA | 6.61 | 4.28 | 9.24 | bias |
 | σ of ΔVBE at 27 °C over 20 samples, mV | 0.113 | 0.107 | 0.121 | core |
-| decision time for 1 mV at the lowest summing common mode, ns | 11.0 | 15.7 | 8.8 | comp |
-| worst unit charge error over 20 samples, % | 0.136 | 0.131 | 0.140 | dac (extracted) |
+| decision time for 1 mV at the lowest summing common mode, ns | 12.9 | 19.1 | 10.4 | comp |
+| strobe length, ns | 69.9 | 119.6 | 56.3 | comp |
 
-The DAC array is 15,972 µm² (therm_dac.area_um2 from signoff's LVS) with 2,450 fF of extracted wiring. The macro holds 863 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac_sel 304, therm_dac 246, therm_int2 78, therm_int1 62, therm_phases 48, therm_core 43, therm_comp 37, therm_bias 29 and the controller's four vddd output buffers 16.
+The DAC array is 15,972 µm² (therm_dac.area_um2 from signoff's LVS) with 2,450 fF of extracted wiring. The macro holds 896 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac_sel 304, therm_dac 246, therm_int2 78, therm_int1 62, therm_phases 59, therm_comp 59, therm_core 43, therm_bias 29 and the controller's four vddd output buffers 16.
 
 ![therm_dac layout](doc/therm_dac_layout.png)
 
 ### Crossed corners and supplies
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `signoff sim` on scratch configurations that are not committed (the extracted DAC where it is in the bench, except the OTA runs, which used its schematic). Nothing failed, and no block needed a fix.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `signoff sim` on scratch configurations that are not committed (the extracted DAC where it is in the bench, except the OTA runs, which used its schematic). Nothing failed, and no block needed a fix. These runs were made before the strobe was shortened and the comparator given its early reset, and they were not repeated, so the comp margin column is the old margin from the decision to phi2d.
 
 | Condition | ota1 pm diff / cm, ° | ota2 pm diff / cm, ° | bias pm, ° / start, µs | core trim 3σ cold / hot, °C | comp margin, ns | early_release: n − floor(X), idd_pd nA, idd_sar µA |
 |---|---|---|---|---|---|---|
@@ -156,15 +177,14 @@ The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps 
 |---|---|---|
 | bias | benches/bias.sp | therm_bias with therm_core and stand-in loads: start-up from a 10 µs supply ramp and from a pd release (start_us), loop gain of the PTAT opamp by double injection at an in-cell probe (pm_deg), least VDS − VDSAT in the loop (headroom_mv), emitter settling after release (ve_settle_us) |
 | ota1, ota2 | benches/ota1.sp, benches/ota2.sp | the integrator with the real bias, DAC and next stage, clocked; the state at the end of phi1 and of phi2 is pinned and carried into AC, where the differential and common-mode loops are broken at in-cell probes (pm_diff_deg, pm_cm_deg, gain_db, vocm_mv) |
-| conversion | benches/conversion.sp | the whole macro (benches/macro_harness.spice) with the cosimulated controller: power-down with the clock running, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles; benches/conversion_post.py decodes X with the product decoder against VBE/ΔVBE at the sampling instants |
-| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error, and the vdda current in power-down and through the SAR, idd_pd_na and idd_sar_ua) |
-| ota1_offset | benches/ota1_offset.sp | int1 with bias, core, the DAC at rest and its next stages, clocked through a reset cycle and two integrations of nothing; o1 then holds the offset that CDS leaves at the output (offset_x, in X units of ΔVBE) |
-| comp | benches/comp.sp | therm_comp on the real summing network of therm_int2 in bypass, strobed by therm_phases and loaded like therm_dac_sel; decision time for 1 mV and 0.5 X inputs of both signs at the lowest and highest summing common mode, against the strobe-to-phi2d time (decision_margin_ns) |
-| comp_offset | benches/comp_offset.sp | therm_comp on an equal source impedance, input found by bisection, referred to x1 through the lowest feed-forward gain (offset_x) |
+| conversion | benches/conversion.py | a command bench: first the model's block runs and the model's X at the corner's temperature, then the whole macro (benches/macro_harness.spice) with the cosimulated controller: power-down with the clock running, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles at tt (32 at ss_cold and ff_hot). X is decoded with the product decoder against VBE/ΔVBE at the sampling instants (x_error_degc), against the model's X (x_diff_degc), and bs is read at every time point for changes outside the decision windows (bs_stray) |
+| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error, bs_stray, and the vdda current in power-down and through the SAR, idd_pd_na and idd_sar_ua) |
+| ota1_offset | benches/ota1_offset.sp | int1 with bias, core and its next stages, the DAC at rest stood in for by its units and extracted wiring, clocked through a reset cycle and two integrations of nothing; o1 then holds the offset that CDS leaves at the output (offset_x, in X units of ΔVBE) |
+| comp | benches/comp.sp | therm_comp on the real summing network of therm_int2 in bypass, strobed by therm_phases and loaded like therm_dac_sel; decision time for 1 mV and 0.5 X inputs of both signs at the lowest and highest summing common mode against the strobe's end (decision_margin_ns), with bs checked again at the end of each period |
+| (model) | benches/comp_offset.sp | therm_comp on an equal source impedance, input found by bisection; run by the model bench at every corner and sample, which refers it to x1 through the lowest feed-forward gain (comp_offset_x) |
 | core | benches/core.sp | therm_bias and therm_core stepped from 27 °C to −40 and 85 °C; benches/core_post.py gives the error after a one-point trim from the 1:5 current ratio alone (core_trim_cold_degc, core_trim_hot_degc) and with everything varied (emitter_trim_*) |
-| dac | benches/dac.sp | therm_dac (extracted) with the top plates floating; each unit is moved in turn and its charge read; benches/dac_post.py gives the unit errors and the error after a one-point trim at −40 and 85 °C (dac_trim_cold_degc, dac_trim_hot_degc, and trim_error_degc in signoff/therm_dac.toml) |
-| model | benches/model.py, benches/model/*.sp | a command bench that runs short block decks through signoff's header and netlist at the corner and sample (the core's VBE(T) sweep and the emitters' .noise, the OTAs' operating points, OTA1's .noise, int1's offset and leak, the extracted DAC's unit charges, the comparator's offset) and feeds them to seaglass_therm/model.py, which runs the SAR and the fine loop cycle by cycle (trimmed_error_degc, untrimmed_error_degc, resolution_degc, and each error term's share) |
-| agreement | benches/agreement.py | the model bench's block runs and the model's conversion at the corner's temperature, then the whole macro with the cosimulated controller through 32 fine cycles (1.05 ms record); prints both X and x_diff_degc, the difference in °C |
+| dac | benches/dac.sp, benches/model/dac.sp | therm_dac (extracted) with the top plates floating; each unit is moved in turn and its charge read. benches/dac_post.py gives the error after a one-point trim at −40 and 85 °C for signoff/therm_dac.toml (trim_error_degc), and the model bench runs its own copy at every sample (dac_trim_cold_degc, dac_trim_hot_degc) |
+| model | benches/model.py, benches/model/*.sp | a command bench that runs short block decks through signoff's header and netlist at the corner and sample (the core's VBE(T) sweep and the emitters' .noise at −40, 27 and 85 °C, the OTAs' operating points, OTA1's .noise at the same temperatures, int1's offset and leak, the extracted DAC's unit charges, the comparator's offset) and feeds them to seaglass_therm/model.py, which runs the SAR and the fine loop cycle by cycle (trimmed_error_degc, the signed trimmed_cold_degc and trimmed_hot_degc, untrimmed_error_degc, resolution_degc as the worst of the three temperatures, each error term's share, and the block figures comp_offset_x, dac_trim_cold_degc and dac_trim_hot_degc) |
 | logic | benches/therm_ctrl_tb.sv, benches/logic.sh | therm_ctrl in Icarus around a behavioural zoom loop: coarse code, lo and hi, fine bits and decoded X for 436 conversions, releases before, at and after an edge, a short pd pulse, pd mid-conversion, bs stuck at 0 and 1 (failures, checks) |
 | reset | benches/therm_ctrl_reset.sv, benches/reset.sh | therm_ctrl in Icarus from unknown flops, with pd high and with pd low at power-up, and a short pd pulse; counts output bits that are unknown after pd (unknown_outputs) |
 | flow | flow/run.sh | the kit's stock OpenROAD flow on therm_ctrl with sky130_fd_sc_hd, then OpenSTA at the slow and fast corners with a 5 % derate (violations, setup_slack_ns, hold_slack_ns, and the logic's leakage on vddd at the fast corner, leakage_na) |
@@ -173,6 +193,7 @@ The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps 
 
 ```
 make conversion   # one transient conversion at 27 °C typical; prints X from code and bitstream and its error
+make conversion-corners   # the 100-cycle conversion at ss_cold and ff_hot into build/conversion-corners
 make layout       # draws the DAC into build/gds/therm_dac.gds
 make test         # the Python tests, then signoff run on each configuration in signoff/
 make flow         # the controller through the OpenROAD flow into build/flow, with its timing and leakage
