@@ -15,26 +15,17 @@ XMgf stb armed vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.121
 XMhn clock stb vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhp clock stb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* armed: set while the strobe is low, cleared once the SR latch holds the decision
-* The StrongARM is reset as soon as the SR latch agrees with it (ip with q, or in
-* with qb), because a latched StrongARM left waiting for the strobe's end is where
-* the solver jumped to the other state. The strobe's end stays as the time-out.
-XMan strobeb strobe vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMap strobeb strobe vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMb1 armedb strobeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMb2 armedb armed vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMb3 nb1 strobeb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMb4 armedb armed nb1 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMc1 armed armedb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* armed: precharged while the strobe is low, discharged once the SR latch holds the decision
+* The StrongARM is reset as soon as the SR latch agrees with it (ip with q, or in with qb),
+* because a latched StrongARM left waiting for the strobe's end is where the solver jumped
+* to the other state. The strobe's end stays as the time-out.
+* armed has no keeper, so it can only fall while the strobe is high. A static latch here was
+* flipped back by the solver just before the strobe's end, which clocked the StrongARM twice.
+XMc6 armed strobe vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMc2 armed ip nc1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMc3 nc1 q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMc4 armed in nc2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMc5 nc2 qb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc6 np1 armedb vdda vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMc7 np2 ip np1 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMc8 np2 q np1 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMc9 armed in np2 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMc10 armed qb np2 vdda sky130_fd_pr__pfet_01v8_hvt W=0.84 L=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * StrongARM latch
 * sump side pulls outp low first
