@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 from seaglass_therm import blocks, model  # noqa: E402
 from seaglass_therm.decoder import x_error_to_degc  # noqa: E402
 from seaglass_therm.measure import (PERIOD, PHASE_END, peak_abs, read_conversion,  # noqa: E402
-                                    read_table, sample, settle_time, stray_changes,
-                                    vbe_tolerance_for_current)
+                                    read_table, rearm_count, sample, settle_time,
+                                    stray_changes, vbe_tolerance_for_current)
 
 # The specification's conversion has 100 fine cycles. At the extremes 32 cycles read X
 # within one step (0.04 to 0.08 degC) in a third of the time.
@@ -36,7 +36,7 @@ DECISIONS = "decisions.txt"
 SAVED = ("v(clk) v(pd) v(bs) v(init) v(busy) v(done) v(bit) v(bitv) v(rerr) v(c4) v(c3) v(c2) v(c1) v(c0)"
          " v(xana.ve1) v(xana.ve5) v(xana.o1p) v(xana.o1n) v(xana.sump) v(xana.sumn)"
          " v(xana.xint2.o2p) v(xana.xint2.o2n)")
-DECIDED = "v(clk) v(bs) v(xana.strobe)"
+DECIDED = "v(clk) v(bs) v(xana.strobe) v(xana.xcomp.ip) v(xana.xcomp.in) v(xana.xcomp.armed)"
 DECK_FIGURES = ["idd_pd_na", "idd_active_ua", "bs_pd_v"]
 
 
@@ -106,7 +106,7 @@ cpd pd 0 100f
 {harness_text()}
 .control
 set num_threads=1
-save {SAVED} v(xana.strobe) i(vsupa)
+save {SAVED} v(xana.strobe) v(xana.xcomp.ip) v(xana.xcomp.in) v(xana.xcomp.armed) i(vsupa)
 tran 50n {micro(stop_time(cycles))} 0 200n
 rusage all
 
@@ -182,7 +182,9 @@ def transistor_figures(cycles):
     wave = read_record(run_dir / RECORD, stop)
     time = wave["time"]
     conv = read_conversion(wave, vddd, cycles)
-    stray = stray_changes(read_record(run_dir / DECISIONS, stop), vdda)
+    decided = read_record(run_dir / DECISIONS, stop)
+    stray = stray_changes(decided, vdda)
+    rearm = rearm_count(decided, vdda)
 
     # Wake-up: bias within 1 % (VBE of the unit branch) and the first SAR step started.
     # ve1 is sampled once a cycle, so the bias time is the first sample found settled.
@@ -216,6 +218,7 @@ def transistor_figures(cycles):
         "idd_active_ua": f"{deck['idd_active_ua']:.4f}",
         "bs_pd_v": f"{deck['bs_pd_v']:.4g}",
         "bs_stray": f"{stray}",
+        "rearm": f"{rearm}",
     }
     return conv, figures
 

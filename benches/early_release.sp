@@ -19,7 +19,7 @@ cpd pd 0 100f
 
 .control
 save v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
-+ v(xana.strobe) i(vsupa)
++ v(xana.strobe) v(xana.xcomp.ip) v(xana.xcomp.in) v(xana.xcomp.armed) i(vsupa)
 tran 50n 440u 0 200n
 
 * vdda current in power-down and through the SAR, for the crossed-supply runs
@@ -33,7 +33,7 @@ echo "idd_sar_ua = $&idd_sar_ua"
 set wr_singlescale
 set wr_vecnames
 * comparator decisions at the solver's own time points, to locate every crossing of bs
-wrdata early_release_decisions.txt v(clk) v(bs) v(xana.strobe)
+wrdata early_release_decisions.txt v(clk) v(bs) v(xana.strobe) v(xana.xcomp.ip) v(xana.xcomp.in) v(xana.xcomp.armed)
 linearize v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
 wrdata early_release.txt v(clk) v(pd) v(bs) v(init) v(bypass) v(c4) v(c3) v(c2) v(c1) v(c0) v(xana.ve1) v(xana.ve5)
 .endc

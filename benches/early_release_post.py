@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from seaglass_therm.measure import (code_from_bits, crossings, logic, one_crossing,  # noqa: E402
-                                    read_table, sample, stray_changes)
+                                    read_table, rearm_count, sample, stray_changes)
 
 SAR_CYCLES = 15
 PERIOD = 20e-6
@@ -48,7 +48,9 @@ def main():
     print(f"coarse_error = {coarse - math.floor(x_true)}")
 
     decisions = read_table(os.path.join(run_dir, "early_release_decisions.txt"))
-    print(f"bs_stray = {stray_changes(decisions, float(os.environ['SIGNOFF_VDD']))}")
+    vdda = float(os.environ["SIGNOFF_VDD"])
+    print(f"bs_stray = {stray_changes(decisions, vdda)}")
+    print(f"rearm = {rearm_count(decisions, vdda)}")
 
 
 if __name__ == "__main__":

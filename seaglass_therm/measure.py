@@ -102,29 +102,84 @@ def code_from_bits(levels):
     return int("".join(str(int(b)) for b in levels), 2)
 
 
-def stray_changes(wave, vdda):
-    """Changes of the comparator output outside its decision windows.
-
-    A window opens at each rising crossing of the strobe and lasts DECISION_WINDOW. bs may
-    cross half of vdda once in a window. Every other crossing, in a window or outside
-    any, is counted.
-    """
-    for name in ("v(bs)", "v(xana.strobe)"):
+def require_columns(wave, names):
+    """Raise unless the record holds every named column."""
+    for name in names:
         if name not in wave:
             raise WaveformError(f"the record holds no {name}")
+
+
+def strobe_rises(wave, half):
+    """Rising crossings of the comparator strobe, at least one."""
+    rises = crossings(wave["time"], wave["v(xana.strobe)"], half, rising=True)
+    if rises.size == 0:
+        raise WaveformError("the strobe never rises")
+    return rises
+
+
+def first_high(time, signal, level, starts):
+    """For each window from starts, the first instant at which signal is above level.
+
+    A signal already above level at the start is high from the start. Windows in which it
+    never rises above level within DECISION_WINDOW read infinity.
+    """
+    rises = crossings(time, signal, level, rising=True)
+    following = np.searchsorted(rises, starts, side="left")
+    first = np.append(rises, np.inf)[following]
+    first[first - starts > DECISION_WINDOW] = np.inf
+    high_at_start = np.interp(starts, time, signal) > level
+    first[high_at_start] = starts[high_at_start]
+    return first
+
+
+def stray_changes(wave, vdda):
+    """Changes of the comparator output that are not decisions, plus windows with both outputs.
+
+    A window opens at each rising crossing of the strobe and lasts DECISION_WINDOW. The
+    first crossing of bs in a window is its decision when the StrongARM's matching output
+    (ip for a rise, in for a fall) was high in the window before it. Every other crossing is
+    counted. A window in which ip and in both went high counts each of its crossings, and 1
+    if bs did not move, because that is how a latch state jumped by the solver shows.
+    """
+    require_columns(wave, ("v(bs)", "v(xana.strobe)", "v(xana.xcomp.ip)", "v(xana.xcomp.in)"))
     time = wave["time"]
     half = vdda / 2
-    strobes = crossings(time, wave["v(xana.strobe)"], half, rising=True)
-    if strobes.size == 0:
-        raise WaveformError("the strobe never rises")
+    strobes = strobe_rises(wave, half)
 
+    # bs crossings in time order, with their windows
     bs = wave["v(bs)"]
-    changes = np.concatenate([crossings(time, bs, half, rising=True),
-                              crossings(time, bs, half, rising=False)])
-    latest = np.searchsorted(strobes, changes, side="right") - 1
-    inside = (latest >= 0) & (changes - strobes[np.maximum(latest, 0)] <= DECISION_WINDOW)
-    decisions = np.unique(latest[inside]).size
-    return int(changes.size - decisions)
+    rises = crossings(time, bs, half, rising=True)
+    falls = crossings(time, bs, half, rising=False)
+    changes = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(changes)
+    changes, rising = changes[order], rising[order]
+    window = np.searchsorted(strobes, changes, side="right") - 1
+    inside = (window >= 0) & (changes - strobes[np.maximum(window, 0)] <= DECISION_WINDOW)
+
+    # StrongARM outputs per window
+    ip_high = first_high(time, wave["v(xana.xcomp.ip)"], half, strobes)
+    in_high = first_high(time, wave["v(xana.xcomp.in)"], half, strobes)
+    both = np.isfinite(ip_high) & np.isfinite(in_high)
+
+    # first crossing in each window, backed by its own output
+    windows, first = np.unique(window[inside], return_index=True)
+    first = np.nonzero(inside)[0][first]
+    backing = np.where(rising[first], ip_high[windows], in_high[windows])
+    decisions = np.count_nonzero((backing <= changes[first]) & ~both[windows])
+
+    unmoved = np.count_nonzero(np.delete(both, windows))
+    return int(changes.size - decisions + unmoved)
+
+
+def rearm_count(wave, vdda):
+    """Rising crossings of the comparator's armed node while the strobe is high."""
+    require_columns(wave, ("v(xana.strobe)", "v(xana.xcomp.armed)"))
+    time = wave["time"]
+    half = vdda / 2
+    strobe_rises(wave, half)
+    rises = crossings(time, wave["v(xana.xcomp.armed)"], half, rising=True)
+    return int(np.count_nonzero(np.interp(rises, time, wave["v(xana.strobe)"]) > half))
 
 
 @dataclass

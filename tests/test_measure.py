@@ -3,8 +3,8 @@ import pytest
 
 from seaglass_therm.decoder import decode_x
 from seaglass_therm.measure import (WaveformError, code_from_bits, crossings, logic, one_crossing,
-                                    peak_abs, read_conversion, read_table, sample, settle_time,
-                                    stray_changes, vbe_tolerance_for_current)
+                                    peak_abs, read_conversion, read_table, rearm_count, sample,
+                                    settle_time, stray_changes, vbe_tolerance_for_current)
 
 
 def test_crossings_find_edges_with_sign():
@@ -131,14 +131,37 @@ def test_read_conversion_needs_every_bit_and_the_end():
         read_conversion(recorded_conversion(bits, 15, done=False), 1.8, 4)
 
 
-def comparator_record(changes, vdda=1.8):
-    """Strobe high while the clock is low (rising at 10, 30, 50 and 70 us), bs toggling at changes."""
+def comparator_record(decided=(), stray=(), pulses=(), rearms=(), vdda=1.8):
+    """Comparator nodes on a 1 ns grid, the strobe rising at 10, 30, 50 and 70 us.
+
+    bs toggles at every decided and stray time. A decided change follows a 15 ns pulse on
+    its StrongARM output (ip for a rise, in for a fall) that starts 5 ns before it. pulses
+    adds (output, start) pulses. armed is discharged 20 ns after each strobe rise and
+    precharged 10 ns after the strobe falls, and rises for 20 ns at each of rearms.
+    """
     time = np.arange(0, 80e-6, 1e-9)
-    return {
+    strobe = np.mod(time, 20e-6) >= 10e-6
+    changes = np.sort(np.concatenate([decided, stray]))
+    record = {
         "time": time,
-        "v(xana.strobe)": np.where(np.mod(time, 20e-6) >= 10e-6, vdda, 0.0),
-        "v(bs)": vdda * (np.searchsorted(np.sort(changes), time, side="right") % 2),
+        "v(xana.strobe)": vdda * strobe,
+        "v(bs)": vdda * (np.searchsorted(changes, time, side="right") % 2),
+        "v(xana.xcomp.ip)": np.zeros_like(time),
+        "v(xana.xcomp.in)": np.zeros_like(time),
+        "v(xana.xcomp.armed)": np.full_like(time, vdda),
     }
+
+    # StrongARM pulses
+    backing = [("ip" if np.searchsorted(changes, at) % 2 == 0 else "in", at - 5e-9) for at in decided]
+    for output, at in backing + list(pulses):
+        record[f"v(xana.xcomp.{output})"][(time >= at) & (time < at + 15e-9)] = vdda
+
+    # armed
+    for rise in (10e-6, 30e-6, 50e-6, 70e-6):
+        record["v(xana.xcomp.armed)"][(time >= rise + 20e-9) & (time < rise + 10.01e-6)] = 0.0
+    for at in rearms:
+        record["v(xana.xcomp.armed)"][(time >= at) & (time < at + 20e-9)] = vdda
+    return record
 
 
 def test_decisions_inside_their_windows_are_not_stray():
@@ -147,27 +170,67 @@ def test_decisions_inside_their_windows_are_not_stray():
 
 
 def test_stray_changes_in_either_direction():
-    decisions = [10.012e-6, 30.012e-6]
+    decided = [10.012e-6, 30.012e-6]
     # bs high from 10 us: it falls 350 ns after the strobe, then decides high again at 50 us
-    assert stray_changes(comparator_record(decisions[:1] + [30.350e-6, 50.012e-6]), 1.8) == 1
+    assert stray_changes(comparator_record(decided[:1] + [50.012e-6], [30.350e-6]), 1.8) == 1
     # bs low from 30 us: it rises 400 ns after the strobe
-    assert stray_changes(comparator_record(decisions + [50.400e-6]), 1.8) == 1
+    assert stray_changes(comparator_record(decided, [50.400e-6]), 1.8) == 1
     # one of each, the rise while the strobe is low
-    assert stray_changes(comparator_record(decisions + [55e-6, 55.5e-6]), 1.8) == 2
+    assert stray_changes(comparator_record(decided, [55e-6, 55.5e-6]), 1.8) == 2
 
 
 def test_second_change_in_a_window_and_a_late_decision_are_stray():
-    assert stray_changes(comparator_record([10.012e-6, 10.050e-6, 10.060e-6]), 1.8) == 2
+    assert stray_changes(comparator_record([10.012e-6], [10.050e-6, 10.060e-6]), 1.8) == 2
     assert stray_changes(comparator_record([10.120e-6]), 1.8) == 0
     assert stray_changes(comparator_record([10.200e-6]), 1.8) == 1
 
 
-def test_stray_changes_need_bs_and_a_strobe():
-    record = comparator_record([10.012e-6])
-    del record["v(bs)"]
-    with pytest.raises(WaveformError):
-        stray_changes(record, 1.8)
+def test_change_without_its_output_is_stray():
+    # bs flips 100 ns after the strobe with ip and in low
+    assert stray_changes(comparator_record(stray=[10.100e-6]), 1.8) == 1
+    # a rise after a pulse on in, and one before its ip pulse
+    assert stray_changes(comparator_record(stray=[10.012e-6], pulses=[("in", 10.005e-6)]), 1.8) == 1
+    assert stray_changes(comparator_record(stray=[10.012e-6], pulses=[("ip", 10.020e-6)]), 1.8) == 1
+
+
+def test_fall_after_a_pulse_on_in_is_a_decision():
+    record = comparator_record([10.012e-6, 30.050e-6])
+    assert crossings(record["time"], record["v(xana.xcomp.in)"], 0.9) == pytest.approx([30.045e-6], abs=1e-9)
+    assert stray_changes(record, 1.8) == 0
+
+
+def test_window_with_both_outputs_high_is_stray():
+    # a decision followed by the other output in the same window
+    assert stray_changes(comparator_record([10.012e-6], pulses=[("in", 10.040e-6)]), 1.8) == 1
+    # both outputs high and bs unmoved
+    assert stray_changes(comparator_record(pulses=[("ip", 30.010e-6), ("in", 30.030e-6)]), 1.8) == 1
+
+
+def test_stray_changes_need_every_node_and_a_strobe():
+    for name in ("v(bs)", "v(xana.xcomp.ip)", "v(xana.xcomp.in)"):
+        record = comparator_record([10.012e-6])
+        del record[name]
+        with pytest.raises(WaveformError):
+            stray_changes(record, 1.8)
     record = comparator_record([10.012e-6])
     record["v(xana.strobe)"] = np.zeros_like(record["time"])
     with pytest.raises(WaveformError):
         stray_changes(record, 1.8)
+
+
+def test_rearm_counts_rises_while_the_strobe_is_high():
+    assert rearm_count(comparator_record([10.012e-6]), 1.8) == 0
+    assert rearm_count(comparator_record([10.012e-6], rearms=[10.060e-6]), 1.8) == 1
+    # after the strobe has fallen, ahead of the precharge
+    assert rearm_count(comparator_record([10.012e-6], rearms=[20.005e-6]), 1.8) == 0
+
+
+def test_rearm_needs_armed_and_a_strobe():
+    record = comparator_record([10.012e-6])
+    del record["v(xana.xcomp.armed)"]
+    with pytest.raises(WaveformError):
+        rearm_count(record, 1.8)
+    record = comparator_record([10.012e-6])
+    record["v(xana.strobe)"] = np.zeros_like(record["time"])
+    with pytest.raises(WaveformError):
+        rearm_count(record, 1.8)
