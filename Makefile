@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/vlng/therm_ctrl_cosim.so
 
-.PHONY: all deps cosim layout tables constants conversion conversion-corners flow test pytest signoff clean
+.PHONY: all deps cosim layout tables constants conversion conversion-corners conversion-crossed flow test pytest signoff clean
 
 all: cosim layout
 
@@ -31,13 +31,18 @@ tables:
 constants:
 	$(PYTHON) -m seaglass_therm.fit_constants
 
-conversion: deps cosim
+conversion: deps cosim layout
 	$(SIGNOFF) sim signoff/seaglass_therm.toml conversion --corner tt
 
 # The conversion bench runs 32 fine cycles at the extremes unless told otherwise.
-conversion-corners: deps cosim
+conversion-corners: deps cosim layout
 	CONVERSION_FINE_CYCLES=100 $(SIGNOFF) sim signoff/seaglass_therm.toml conversion \
 		--corner ss_cold,ff_hot -j 2 --out build/conversion-corners
+
+# The 32-cycle conversion at the crossed process corners, each at both ends of temperature and supply
+conversion-crossed: deps cosim layout
+	CONVERSION_FINE_CYCLES=32 $(SIGNOFF) sim benches/crossed_corners.toml conversion \
+		--corner sf_cold,sf_hot,fs_cold,fs_hot -j 4 --out build/conversion-crossed
 
 flow:
 	bash flow/run.sh
