@@ -105,8 +105,9 @@ let clocking_faults = 0
 * twelve decisions with the bs expected at the strobe's end and still at the end of the
 * period (2 for either sign). The first is the strobe at 10 us, the first after the pd
 * release, where the sums still sit where power-down left them (0.1 to 0.5 V) with no
-* input, so the StrongARM cannot resolve and the strobe's end times it out. The others
-* start at the strobe of 50 us. bs starts low, from pd and the -0.5 X input before 25 us.
+* input. The input pair then carries almost nothing, and at tt, ss_cold and ff_hot the
+* strobe's end times the StrongARM out. The others start at the strobe of 50 us. bs starts
+* low, from pd and the -0.5 X input before 25 us.
 let decisions = 12
 let expect = vector(12)
 let expect[0] = 2
