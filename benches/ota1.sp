@@ -4,11 +4,12 @@ ota1 loop margins of therm_int1
 * Before each AC run the clocks are frozen in that phase (source dc values),
 * huge inductors pin the port nodes (topp topn o1p o1n) and the bias nets to
 * their transient values (a fresh operating point can find the PTAT loop's
-* zero-current state), int2's CMFB node is pinned by its own pin, and int1's
-* tail gate by shifting vprobe_cm (with one secant step in case the floating
-* CMFB node moves too). The phi1 search starts from the phi2 shift, because from
-* zero the first operating point failed to converge with the extracted DAC and at
-* ff, -40 C.
+* zero-current state), and int2's CMFB node is pinned by its own pin.
+* int1's CMFB node is pinned on xint1.vcmfb, and vprobe_cm stays at 0 V as in
+* the transient. With its switches off that node is held only by junction
+* leakage and gmin. Left free, it sat near 0 V with vprobe_cm shifted to hold
+* the tail gate, and whether gmin stepping converged on it came down to chance
+* (phi1 failed at ff, -40 C).
 * rst stays high in the phi2 configuration, as it is in the transient there.
 * The inductors (1e12 H for AC) are open above 1 Hz, so the AC sees the real loop.
 * Each loop is broken at a MOS gate by the cell's own probes and measured
@@ -156,6 +157,9 @@ VPBM qpbm 0 dc 0
 LPCM vcm pcm 1n
 RPCM pcm qpcm 1e15
 VPCM qpcm 0 dc 0
+LPCF xint1.vcmfb pcf 1n
+RPCF pcf qcf 1e15
+VPCF qcf 0 dc 0
 
 .control
 set num_threads=1
@@ -237,18 +241,9 @@ alter lpop inductance = 1e12
 alter rpop resistance = 1
 alter lpon inductance = 1e12
 alter rpon resistance = 1
-alter @v.xint1.vprobe_cm[dc] = 0
-op
-let tail0 = v(xint1.tailg)
-let shift1 = v(xint1.vcmfb) - $ta
-set tail0 = "$&tail0"
-set shift1 = "$&shift1"
-alter @v.xint1.vprobe_cm[dc] = $shift1
-op
-let tail1 = v(xint1.tailg)
-let shift2 = $shift1 + ($ta - tail1)*$shift1/(tail1 - $tail0)
-set shift_phi2 = "$&shift2"
-alter @v.xint1.vprobe_cm[dc] = $shift_phi2
+alter vpcf dc = $ta
+alter lpcf inductance = 1e12
+alter rpcf resistance = 1
 
 alter @v.xint1.vprobe_p[acmag] = 0.5
 alter @v.xint1.vprobe_n[acmag] = 0.5
@@ -364,17 +359,9 @@ alter lpop inductance = 1e12
 alter rpop resistance = 1
 alter lpon inductance = 1e12
 alter rpon resistance = 1
-alter @v.xint1.vprobe_cm[dc] = $shift_phi2
-op
-let tail0 = v(xint1.tailg)
-let shift1 = v(xint1.vcmfb) - $ta
-set tail0 = "$&tail0"
-set shift1 = "$&shift1"
-alter @v.xint1.vprobe_cm[dc] = $shift1
-op
-let tail1 = v(xint1.tailg)
-let shift2 = $shift1 + ($ta - tail1)*($shift1 - $shift_phi2)/(tail1 - $tail0)
-alter @v.xint1.vprobe_cm[dc] = $&shift2
+alter vpcf dc = $ta
+alter lpcf inductance = 1e12
+alter rpcf resistance = 1
 
 alter @v.xint1.vprobe_p[acmag] = 0.5
 alter @v.xint1.vprobe_n[acmag] = 0.5
