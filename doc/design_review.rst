@@ -36,7 +36,7 @@ The plan of the converter was reviewed before any circuit existed, by working co
      - major
      - The macro's transient could take 8 to 17 min a corner and CI about 35 min on 8 cores.
      - At most 1200 MOSFETs and 10 min a corner for the transient.
-     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (863). The timed conversion runs in the README are over the 10 min budget, which stands in signoff/pending (``conversion_runtime``) with the settings tried. The model takes unit charges and every other parameter from short block runs (34 to 44 s a sample with six runs side by side, against the plan's 30 s), the agreement is read from the conversion bench's own run, which has 32 fine cycles at ss_cold and ff_hot, and the planted faults sit on short benches without samples (comp_decision, systematic_error, logic_bench, and the layout's LVS). The README records the whole CI run's CPU time, and what is over stands in signoff/pending (``ci_cpu``).
+     - tests/test_netlist.py counts the macro's MOSFETs through the hierarchy (885). The timed conversion runs in the README are over the 10 min budget, which stands in signoff/pending (``conversion_runtime``) with the settings tried. The model takes unit charges and every other parameter from short block runs (34 to 44 s a sample with six runs side by side, against the plan's 30 s), the agreement is read from the conversion bench's own run, which has 32 fine cycles at ss_cold and ff_hot, and the planted faults sit on short benches without samples (comp_decision, systematic_error, logic_bench, and the layout's LVS). The README records the whole CI run's CPU time, and what is over stands in signoff/pending (``ci_cpu``).
    * - R6
      - minor
      - The coarse budget left out OTA1's offset at o1 and single-cycle noise.
@@ -207,3 +207,46 @@ The DEM mode is not built yet. Of this review's findings, only the one on CI's b
      - Dropping the agreement's transistor runs alone left about 287 CPU-min, at least 143 min on two cores against CI's 120.
      - The typical conversion keeps 100 fine cycles, and the conversion runs 32 fine cycles at ss_cold and ff_hot. ``make conversion-corners`` runs the 100-cycle conversion at those two corners, and its results are recorded in the README. Block benches were made cheaper where their figures do not move.
      - CPU of a clean-clone CI run and of its longest bench in the README; ``make conversion-corners`` results in the README.
+
+Review of the fourth landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - major
+     - ``bs_stray`` took the first change of bs in each 150 ns window as the decision, whatever made it. A flip of the SR latch after a decision that left bs where it was read as a decision, and the loop absorbed the wrong bit.
+     - A change of bs counts as a decision only when it is the first in its window and the StrongARM's matching output (ip for a rise, in for a fall) was high in that window before it. A window in which both ip and in went high is stray. ip, in and armed are written with bs and the strobe at the solver's own time points in every whole-macro record.
+     - rows conversion_bs_stray and early_release_bs_stray at every corner with the exact count; tests/test_measure.py (a flip 100 ns after the strobe with ip and in low counts 1, a decision made by in counts 0, a window with both outputs high counts 1, a record without ip or in fails); ``make conversion-crossed`` at sf and fs, both ends of temperature and supply (README).
+   * - W2
+     - major
+     - armed, a static latch whose high armedb was held by two hvt PMOS in series, flipped back while the strobe was still high, a few ns before its end, in one time step. The StrongARM was then clocked twice in one strobe, and on the zero input of the wake the second decision reversed the first at fs, 85 °C, 1.98 V.
+     - armed is now a dynamic node, precharged by a PMOS whose gate is the strobe and discharged by the agreement stacks, with no keeper. While the strobe is high nothing can pull it up, so it can only fall, and it rises again only after the strobe has fallen. This removed eleven MOSFETs.
+     - rows conversion_rearm and early_release_rearm (armed rising while the strobe is high) at every corner; the comp bench's equal-sign and zero-input cases at every corner (row comp_decision); ``make conversion-crossed`` (README); the reproduction and the runs after the fix in doc/notes.md.
+
+Review of the drawn bipolar core
+--------------------------------
+
+The core is not drawn yet. Of this review's findings, only the one on counting the comparator's decisions is acted on so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K5
+     - minor
+     - A count that accepts a change backed by its matching output would accept both changes of a latched StrongARM that jumps to its other state (ip, then in, in one window), and ip's pulse of 10 to 20 ns is lost in a record on a 50 ns grid.
+     - At most one change a window counts, a window in which both ip and in went high is stray, and ip and in are read at the solver's own time points.
+     - tests/test_measure.py (a window with both outputs high counts 1, a second change in a window is stray); the decision records of conversion and early_release.

@@ -26,7 +26,7 @@ A Python model of the loop's errors and noise (seaglass_therm/model.py) takes it
 | therm_dac_sel | spice/therm_dac_sel.spice | per-unit select gates of the DAC, a_i = !(phi2d & (lo_i \| (hi_i & bs))) and its complement b_i |
 | therm_int1 | spice/therm_int1.spice | telescopic OTA with SC CMFB as a correlated-double-sampling integrator, Cint of four units a side |
 | therm_int2 | spice/therm_int2.spice | half-current OTA integrator and the feed-forward network that puts x1 + x2 on the comparator |
-| therm_comp | spice/therm_comp.spice | StrongARM latch, reset as soon as the SR latch holds its decision, and the SR latch that holds bs until the next decision, reset low in power-down |
+| therm_comp | spice/therm_comp.spice | StrongARM latch, clocked once a strobe and reset as soon as the SR latch holds its decision, and the SR latch that holds bs until the next decision, reset low in power-down |
 | therm_phases | spice/therm_phases.spice | non-overlapping four-phase generator and a comparator strobe that ends 56 to 120 ns after the falling clock edge |
 | therm_analog | spice/therm_analog.spice | ties the cells together with the controller's output stage on vddd (used by the benches, not a sign-off cell) |
 | therm_ctrl | rtl/therm_ctrl.sv | wake synchroniser, SAR, fine sequencing |
@@ -34,7 +34,7 @@ A Python model of the loop's errors and noise (seaglass_therm/model.py) takes it
 
 ## Operation
 
-One 20 µs period of the 50 kHz clock is one cycle. The clock is high in phi1, when int1 auto-zeroes, and low in phi2, when the DAC's selected bottom plates move and int1 integrates 0.5·(VBE − k·ΔVBE). At the end of phi2, int2 samples x1 and its feed-forward capacitors hold it, so the comparator, strobed at the falling clock edge, sees x1 + x2. The StrongARM is reset as soon as its SR latch holds the decision, and the strobe itself ends 56 to 120 ns after it rises, long before phi2d resets the sums, so the comparator is never latched while its inputs move. bs is held for a whole period and selects the DAC's hi units directly, so unit i is moved when lo_i or (hi_i and bs).
+One 20 µs period of the 50 kHz clock is one cycle. The clock is high in phi1, when int1 auto-zeroes, and low in phi2, when the DAC's selected bottom plates move and int1 integrates 0.5·(VBE − k·ΔVBE). At the end of phi2, int2 samples x1 and its feed-forward capacitors hold it, so the comparator, strobed at the falling clock edge, sees x1 + x2. The StrongARM is clocked once a strobe. Its clock is gated by a precharged node (armed) that falls as soon as the SR latch holds the decision and can rise again only after the strobe has fallen, and the strobe itself ends 56 to 120 ns after it rises, long before phi2d resets the sums, so the comparator is never latched while its inputs move. bs is held for a whole period and selects the DAC's hi units directly, so unit i is moved when lo_i or (hi_i and bs).
 
 After pd falls, init leaves a four-flop synchroniser, so the first SAR step starts 60 to 80 µs after the release, whatever its phase. Each of the five SAR steps takes three cycles: int1 is reset and integrates trial k in the first, integrates it again in the second, and the comparator decides on the held x1 in the third. Two integrations double the signal against OTA1's offset at o1 and the comparator's offset, which are what limit the coarse decision. The fine conversion then runs for fine_cycles cycles with lo = n − 1 and hi = n + 2, and hands out one bit a cycle. The host decodes
 
@@ -110,7 +110,11 @@ The agreement row is read from the conversion bench's own run. The bench runs th
 
 ### Comparator decisions
 
-In earlier records the comparator reversed decisions 300 to 450 ns after the strobe, once on a SAR step at ss_cold. Two causes were found with the latches' nodes saved (doc/notes.md). After a wake the sums start near vss, and the StrongARM decided late while phi2d drove them to vcm with the strobe still high, which is the circuit's doing. Every other reversal was a fully latched StrongARM that took its other state in one time step, which disappeared in a run with a 2 ns step limit, so the solver made it. The strobe now ends 56 to 120 ns after it rises, and the StrongARM is reset as soon as its SR latch holds the decision, 9 to 24 ns after the strobe rises. Every whole-macro bench counts bs changes outside the decision windows (a window is 150 ns from each strobe rise, one change allowed), and that count is 0 in every run of this landing. coarse_error is now 0 at ss_cold, where the reversal on SAR step 2 had made it +1.
+In earlier records the comparator reversed decisions 300 to 450 ns after the strobe, once on a SAR step at ss_cold. Two causes were found with the latches' nodes saved (doc/notes.md). After a wake the sums start near vss, and the StrongARM decided late while phi2d drove them to vcm with the strobe still high, which is the circuit's doing. Every other reversal was a fully latched StrongARM that took its other state in one time step, which disappeared in a run with a 2 ns step limit, so the solver made it. The strobe now ends 56 to 120 ns after it rises, and the StrongARM is reset as soon as its SR latch holds the decision, 6 to 19 ns after the strobe rises (comp bench).
+
+The StrongARM's clock is gated by armed, which was a static latch. Its reset state was held by two hvt PMOS in series, and the solver flipped it back a few ns before the strobe's end, so the StrongARM was clocked twice in one strobe (4 of 5 strobes after a wake at fs, 85 °C, 1.98 V, one of them reversing its decision). armed is now a dynamic node, precharged by a PMOS whose gate is the strobe and discharged when the SR latch agrees with the StrongARM. It has no keeper, so nothing can pull it up while the strobe is high.
+
+Every whole-macro bench writes bs, the strobe, the StrongARM's outputs ip and in, and armed at the solver's own time points, and counts two things. bs_stray counts every change of bs that is not a decision. A decision is the first change in the 150 ns window after a strobe rise, made by the StrongARM's matching output (ip high in that window before a rise of bs, in before a fall), and a window in which both ip and in went high is stray as a whole. rearm counts rises of armed while the strobe is high. Both are held at 0 on conversion and early_release at every corner. The comp bench decides the wake's first strobe (the sums still at their power-down level, so the strobe's end times the StrongARM out), alternating and equal signs in a row at both summing common modes, and a zero input, and checks in each case that the StrongARM was clocked once.
 
 ### 100-cycle conversions at ss_cold and ff_hot
 
@@ -141,29 +145,44 @@ Figures printed for information by the same runs:
 | decision time for 1 mV at the lowest summing common mode, ns | 12.9 | 19.1 | 10.4 | comp |
 | strobe length, ns | 69.9 | 119.6 | 56.3 | comp |
 
-The DAC array is 15,972 µm² (therm_dac.area_um2 from signoff's LVS) with 2,450 fF of extracted wiring. The macro holds 896 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac_sel 304, therm_dac 246, therm_int2 78, therm_int1 62, therm_phases 59, therm_comp 59, therm_core 43, therm_bias 29 and the controller's four vddd output buffers 16.
+The DAC array is 15,972 µm² (therm_dac.area_um2 from signoff's LVS) with 2,450 fF of extracted wiring. The macro holds 885 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac_sel 304, therm_dac 246, therm_int2 78, therm_int1 62, therm_phases 59, therm_comp 48, therm_core 43, therm_bias 29 and the controller's four vddd output buffers 16.
 
 ![therm_dac layout](doc/therm_dac_layout.png)
 
 ### Crossed corners and supplies
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, with `signoff sim` on scratch configurations that are not committed (the extracted DAC where it is in the bench, except the OTA runs, which used its schematic). Nothing failed, and no block needed a fix. These runs were made before the strobe was shortened and the comparator given its early reset, and they were not repeated, so the comp margin column is the old margin from the decision to phi2d.
+`make conversion-crossed` runs the 32-cycle conversion at the crossed process corners, each at both ends of temperature and supply (benches/crossed_corners.toml adds the four corners to the sign-off configuration, and CI does not run them). It ran once on this landing's comparator and phases, four corners side by side (42 min, 91 CPU-min), with the extracted DAC, and every figure met the row it would have at a sign-off corner.
 
-| Condition | ota1 pm diff / cm, ° | ota2 pm diff / cm, ° | bias pm, ° / start, µs | core trim 3σ cold / hot, °C | comp margin, ns | early_release: n − floor(X), idd_pd nA, idd_sar µA |
+| Figure | sf, 1.62 V, −40 °C | sf, 1.98 V, 85 °C | fs, 1.62 V, −40 °C | fs, 1.98 V, 85 °C |
+|---|---|---|---|---|
+| bs_stray | 0 | 0 | 0 | 0 |
+| rearm | 0 | 0 | 0 | 0 |
+| coarse_error | 0 | 0 | 0 | 0 |
+| x_error_degc | 0.0050 | 0.0136 | 0.0291 | 0.0158 |
+| x_diff_degc (agreement) | 0 | 0 | 0 | 0 |
+| wake_us | 79.9 | 79.9 | 79.9 | 79.9 |
+| idd_pd_na | 1.31 | 3.11 | 1.33 | 2.88 |
+| idd_active_ua | 8.52 | 14.35 | 8.82 | 14.41 |
+
+Each block's shortest bench was also run once outside CI at the crossings that the specification's ranges allow, with `signoff sim` on a scratch configuration of these corners that is not committed (schematic cells with the extracted DAC). These runs are of this landing's comparator, phases and OTA benches, and the comp column is the decision margin against the strobe's end. Nothing failed. The first run of the ota1 bench at ff, 1.98 V, −40 °C found no margin, because its frozen phi1 operating point did not converge (doc/notes.md), and the bench was mended before the figures below.
+
+| Condition | ota1 pm diff / cm, ° | ota2 pm diff / cm, ° | bias pm, ° / start, µs | core trim, larger bound of mean ± 3σ, cold / hot, °C | comp margin, ns | early_release: n − floor(X), bs_stray, rearm, idd_pd nA, idd_sar µA |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, 85 °C | 89.3 / 99.8 | 81.1 / 76.2 | 71.2 / 27.6 | 0.26 / 0.21 | 433.2 | |
-| ff, 1.98 V, −40 °C | 89.5 / 91.1 | 78.4 / 78.0 | 66.0 / 24.8 | 0.21 / 0.18 | 152.8 | |
-| ff, 1.62 V, 85 °C | 89.5 / 92.9 | 79.1 / 78.3 | 67.2 / 22.9 | 0.23 / 0.19 | 327.3 | |
-| ss, 1.62 V, −40 °C, res and cap low | 91.5 / 107.4 | 79.0 / 77.3 | 70.3 / 27.8 | 0.23 / 0.19 | 410.2 | |
-| ff, 1.98 V, 85 °C, res and cap high | 89.7 / 91.5 | 80.6 / 76.5 | 68.2 / 25.0 | 0.24 / 0.20 | 214.6 | |
-| sf, 1.62 V, −40 °C | | | | | 377.9 | 0, 1.31, 8.49 |
-| fs, 1.62 V, −40 °C | | | | | 305.3 | 0, 1.36, 8.79 |
-| sf, 1.98 V, 85 °C | | | | | 248.4 | 0, 3.20, 14.33 |
-| fs, 1.98 V, 85 °C | | | | | 230.9 | 0, 2.97, 14.38 |
-| ff, 85 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 3.51, 16.57 |
-| ss, −40 °C, vdda 1.62 V, vddd 1.98 V | | | | | | 0, 1.38, 7.76 |
-| tt, 27 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 2.48, 12.34 |
-| tt, 27 °C, vdda 1.62 V, vddd 1.98 V | | | | | | +1, 1.38, 11.37 |
+| ss, 1.62 V, 85 °C | 88.9 / 100.0 | 80.2 / 77.3 | 70.1 / 25.8 | 0.27 / 0.22 | 101.0 | |
+| ff, 1.98 V, −40 °C | 89.6 / 90.9 | 79.3 / 76.7 | 67.5 / 26.5 | 0.25 / 0.21 | 30.6 | |
+| ff, 1.62 V, 85 °C | 89.6 / 92.6 | 80.0 / 77.1 | 68.5 / 25.1 | 0.27 / 0.22 | 76.5 | |
+| ss, 1.62 V, −40 °C, res and cap low | 91.6 / 106.9 | 79.0 / 77.3 | 70.3 / 27.8 | 0.25 / 0.20 | 99.7 | |
+| ff, 1.98 V, 85 °C, res and cap high | 89.7 / 91.4 | 80.6 / 76.5 | 68.2 / 25.0 | 0.26 / 0.22 | 46.8 | |
+| sf, 1.62 V, −40 °C | | | | | 92.3 | 0, 0, 0, 1.34, 8.51 |
+| fs, 1.62 V, −40 °C | | | | | 69.4 | 0, 0, 0, 1.36, 8.80 |
+| sf, 1.98 V, 85 °C | | | | | 52.8 | 0, 0, 0, 3.18, 14.35 |
+| fs, 1.98 V, 85 °C | | | | | 48.0 | 0, 0, 0, 2.95, 14.41 |
+| ff, 85 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 0, 0, 3.58, 14.29 |
+| ss, −40 °C, vdda 1.62 V, vddd 1.98 V | | | | | | 0, 0, 0, 1.47, 8.76 |
+| tt, 27 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 0, 0, 2.48, 12.36 |
+| tt, 27 °C, vdda 1.62 V, vddd 1.98 V | | | | | | 0, 0, 0, 1.36, 11.36 |
+
+The strobe is shortest at ff, 1.98 V, −40 °C (41.8 ns), where the comparator still has 30.6 ns in hand. In the comp bench the wake's first strobe is timed out at −40 °C and at fs, 85 °C, while at the other hot conditions the StrongARM resolves it from the sums' higher power-down level. Either way it was clocked once.
 
 A pd release on the falling clock edge, when phi2 and strobe start, was run once at every corner through the SAR (a copy of the early-release deck, schematic DAC): the first step came 70.0 µs after the release, and n − floor(X) was 0, +1 and 0 at tt, ss_cold and ff_hot.
 
@@ -177,10 +196,10 @@ The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps 
 |---|---|---|
 | bias | benches/bias.sp | therm_bias with therm_core and stand-in loads: start-up from a 10 µs supply ramp and from a pd release (start_us), loop gain of the PTAT opamp by double injection at an in-cell probe (pm_deg), least VDS − VDSAT in the loop (headroom_mv), emitter settling after release (ve_settle_us) |
 | ota1, ota2 | benches/ota1.sp, benches/ota2.sp | the integrator with the real bias, DAC and next stage, clocked; the state at the end of phi1 and of phi2 is pinned and carried into AC, where the differential and common-mode loops are broken at in-cell probes (pm_diff_deg, pm_cm_deg, gain_db, vocm_mv) |
-| conversion | benches/conversion.py | a command bench: first the model's block runs and the model's X at the corner's temperature, then the whole macro (benches/macro_harness.spice) with the cosimulated controller: power-down with the clock running, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles at tt (32 at ss_cold and ff_hot). X is decoded with the product decoder against VBE/ΔVBE at the sampling instants (x_error_degc), against the model's X (x_diff_degc), and bs is read at every time point for changes outside the decision windows (bs_stray) |
-| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error, bs_stray, and the vdda current in power-down and through the SAR, idd_pd_na and idd_sar_ua) |
+| conversion | benches/conversion.py | a command bench: first the model's block runs and the model's X at the corner's temperature, then the whole macro (benches/macro_harness.spice) with the cosimulated controller: power-down with the clock running, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles at tt (32 at ss_cold and ff_hot). X is decoded with the product decoder against VBE/ΔVBE at the sampling instants (x_error_degc), against the model's X (x_diff_degc), and bs, ip, in, armed and the strobe are read at the solver's time points for changes of bs that are not decisions (bs_stray) and re-arms while the strobe is high (rearm) |
+| early_release | benches/early_release.sp | the same macro with pd released 0.1 µs before a rising edge, through the SAR only (first_step_us, coarse_error, bs_stray, rearm, and the vdda current in power-down and through the SAR, idd_pd_na and idd_sar_ua) |
 | ota1_offset | benches/ota1_offset.sp | int1 with bias, core and its next stages, the DAC at rest stood in for by its units and extracted wiring, clocked through a reset cycle and two integrations of nothing; o1 then holds the offset that CDS leaves at the output (offset_x, in X units of ΔVBE) |
-| comp | benches/comp.sp | therm_comp on the real summing network of therm_int2 in bypass, strobed by therm_phases and loaded like therm_dac_sel; decision time for 1 mV and 0.5 X inputs of both signs at the lowest and highest summing common mode against the strobe's end (decision_margin_ns), with bs checked again at the end of each period |
+| comp | benches/comp.sp | therm_comp on the real summing network of therm_int2 in bypass, strobed by therm_phases and loaded like therm_dac_sel; decision time for 1 mV and 0.5 X inputs of both signs and two equal signs in a row at the lowest and highest summing common mode against the strobe's end (decision_margin_ns), with bs checked again at the end of each period and one StrongARM clock checked in each strobe (clocking_faults), the wake's first strobe timed out by the strobe's end (wake_timed_out) and a zero input (zero_input_ns) |
 | (model) | benches/comp_offset.sp | therm_comp on an equal source impedance, input found by bisection; run by the model bench at every corner and sample, which refers it to x1 through the lowest feed-forward gain (comp_offset_x) |
 | core | benches/core.sp | therm_bias and therm_core stepped from 27 °C to −40 and 85 °C; benches/core_post.py gives the error after a one-point trim from the 1:5 current ratio alone (core_trim_cold_degc, core_trim_hot_degc) and with everything varied (emitter_trim_*) |
 | dac | benches/dac.sp, benches/model/dac.sp | therm_dac (extracted) with the top plates floating; each unit is moved in turn and its charge read. benches/dac_post.py gives the error after a one-point trim at −40 and 85 °C for signoff/therm_dac.toml (trim_error_degc), and the model bench runs its own copy at every sample (dac_trim_cold_degc, dac_trim_hot_degc) |
@@ -194,6 +213,7 @@ The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps 
 ```
 make conversion   # one transient conversion at 27 °C typical; prints X from code and bitstream and its error
 make conversion-corners   # the 100-cycle conversion at ss_cold and ff_hot into build/conversion-corners
+make conversion-crossed   # the 32-cycle conversion at sf and fs, -40 °C 1.62 V and 85 °C 1.98 V, into build/conversion-crossed
 make layout       # draws the DAC into build/gds/therm_dac.gds
 make test         # the Python tests, then signoff run on each configuration in signoff/
 make flow         # the controller through the OpenROAD flow into build/flow, with its timing and leakage

@@ -48,7 +48,7 @@ Each design failure met while building the converter, with its cause and the fix
 - With the a and b lines off-centre in each layout tile, the extraction coupled them to the top plates by 0.04 to 0.07 fF, and the difference put up to 0.13 % of a unit's charge on the top plates whenever the unit switched. A met4 band on vss over every switch strip, and each unit's a/b pair mirrored about the tile's centre line, brought this below 0.01 %.
 - Magic flags via4 stacked over the top plate's via3 as a MiM contact width error. The via3 array leaves the via4 column free.
 - Reading a unit's charge by integrating the current of a held top plate drifted by 1.5 % across the units, even on the schematic, and the waveforms stored at 0.75 V lost precision. The DAC bench lets the top plates float near 0 V and reads the settled shifts.
-- With the extracted DAC, ota1's phi1 operating point (the clocks frozen in phi1 and the ports pinned to their transient values) failed to converge at tt, as it did on the schematic at ff, −40 °C and at ss with low passives, and the secant on the tail gate then ran away (pin errors of 324 to 729 mV). The phi1 search now starts from the shift found in phi2 instead of from zero, and every pin error is below 0.002 mV.
+- With the extracted DAC, ota1's phi1 operating point (the clocks frozen in phi1 and the ports pinned to their transient values) failed to converge at tt, as it did on the schematic at ff, −40 °C and at ss with low passives, and the secant on the tail gate then ran away (pin errors of 324 to 729 mV). The phi1 search then started from the shift found in phi2 instead of from zero, which held until a later run at ff, 1.98 V, −40 °C (below, under OTA benches).
 - The W=2 L=4 core sources left 1.9 % (1σ) of 1:5 ratio error, 2.3 °C (3σ) after trim at −40 °C. Each unit is now three W=10 L=20 pfet_01v8 in series (the kit's bins stop at L=20) on a local mirror from vbn, which gives 0.28 °C at worst. The bottom device of a stack carries half of its Vt sensitivity.
 - The local mirror's 24 pF of gate, parked at vdda or pulled up by a supply ramp with pd low, had to fall 1.3 V on 1 µA of sink current, and the ramp start took 38.6 µs at tt and 50.4 µs at ss_cold. vbl is now held at vss, with the cascodes off, while pd or the bias's sense node is high, and it rises on the reference current.
 - At −40 °C with mismatch, a fresh operating point of bias and core failed Newton, gmin and source stepping for one seed in four, and ngspice fell back to a transient operating point that had not settled (vbl 0.437 V for 0.247 V). The bias bench sets itl1 = 500. The core bench steps once from 27 °C to each end with itl1 = itl2 = 500 (no failure in 40 seeds), and its post script fails any run whose log shows a transient operating point.
@@ -64,6 +64,13 @@ Each design failure met while building the converter, with its cause and the fix
 - The window alone did not end the solver's reversals. The 100-cycle conversions at ss_cold and ff_hot (`make conversion-corners`) counted 8 and 12 stray changes, and a 32-cycle run at ff_hot with the latches' nodes saved showed 5 of 51 decisions reversed about 50 ns after the strobe, a few ns before its end: the latched StrongARM again took its other state in one step of about 2 ns, after steps of about 7 ns, as the window stage switched. So the StrongARM is now reset as soon as the SR latch holds its decision. A latch in therm_comp (armed) is set while the strobe is low and cleared once ip agrees with q or in with qb, and it gates the comparator's clock, so the StrongARM stays latched for 9 to 24 ns after the strobe rises (comp bench) and then sits in reset. The strobe's end remains as the time-out for an input that never resolves. ip and in are also forced low by stb before the clock falls, so the reset of the outputs cannot set the SR latch. The 32-cycle runs at tt, ss_cold and ff_hot then had no stray change, with the same coarse codes and X within one step of the earlier runs.
 - The mended strobe and comparator cost the transient 14 to 18 % more Newton iterations (178,087 against 150,486 for the 32-cycle run at ss_cold, 170,482 against 142,116 at tt), because the strobe's end and the StrongARM's early reset are more events a cycle.
 - A strobe that ends when phi1d falls (an inverter on phi1d into the strobe gate, no window stage) was tried as well. It lasted 79 to 180 ns, held the decision margin (90, 164 and 70 ns at tt, ss_cold and ff_hot), had no stray change in the 32-cycle runs at ss_cold and tt, and took 4 to 5 % fewer iterations than the window stage. It was not kept, because it leaves the StrongARM latched for up to 180 ns at ss_cold against 120 ns, and every reversal that the solver made came from a latched StrongARM.
+
+## The comparator clocked twice in one strobe
+
+- armed was a static latch, set while the strobe was low and cleared by the agreement stacks (ip with q, in with qb). While the strobe was high after a decision, armedb's high state was held only by two hvt PMOS in series, and the pair armed and armedb had a second stable state. We reran the first 130 µs of the early-release deck (wake and five strobes on the zero input of the integrators in reset) with ip, in and armed written at the solver's own time points. At fs, 85 °C, 1.98 V armed rose again 49 to 52 ns after the strobe rose in 4 of 5 strobes (the strobe lasts 60 ns), with the strobe still at vdda, and in the strobe at 90 µs bs fell on in 17 ns after the strobe rose and rose again on ip at 62 ns, the second clock reversing the first decision. The same span at tt had no re-arm.
+- armed is now a dynamic node. A PMOS whose gate is the strobe precharges it, the agreement stacks discharge it, and there is no keeper, so while the strobe is high nothing can pull it up and every time step has one solution with armed at or below where it was. The strobe inverter, the armedb gate and armed's old pull-up chain went, eleven MOSFETs in all (48 are left in therm_comp). The same 130 µs at tt, ss_cold, ff_hot and fs_hot had no re-arm, armed crossed vdda/2 0.2 to 0.55 ns after the strobe fell (with the strobe at 0.1 to 0.4 V), and the power-down current did not move (2.95 against 2.96 nA at fs_hot, 3.11 nA at ff_hot). The strobe's rise lifts the floating armed by up to 0.14 V above vdda at ff_hot through the precharge device's overlap, which does no harm.
+- comp_offset widened from −0.13 to 0.10 X to −0.19 to 0.20 X at tt (20 samples), and to −0.24 to 0.24 X at ss_cold against the ±0.25 X line, although the StrongARM and its loads did not change. Mismatch is drawn instance by instance in netlist order, so with eleven devices fewer ahead of it the StrongARM drew other samples. We ran the comparator's offset deck at tt with 20 samples three ways: the old comparator read −0.1358 to 0.1043 X, the new one −0.1954 to 0.2000 X, and the new one with eleven inert MOSFETs put back where the removed ones stood read −0.1357 to 0.1042 X. So the wider figure is another set of 20 draws of the same offset (σ of 1.13 mV against 1.87 mV at the sums), and not the circuit. The two estimates differ by more than 20 samples usually allow, so the comparator's offset is less well pinned than one run suggests, and the margin at ss_cold is thin.
+- On the zero input at ff_hot the StrongARM sat with ip and in at 0.23 V for 52 ns and resolved 4 ns before the strobe's end, and bs fell 55 ns after the strobe rose. It was made by in, once, so it counts as a decision.
 
 ## Faster transient settings, second study
 
@@ -139,6 +146,8 @@ vocm moves by up to 2.6 mV, but the old decks did not know it better than that. 
 | 200 ns (new) | 764.95 | 771.02 | 769.68 | 780.45 | 779.85 | 790.93 |
 
 The gain follows vocm a little at ff_hot, where x1 sits at −135 mV, which is where its 0.03 dB comes from. The ota2 figures ran on therm_comp with its early reset, the ota1 figures do not depend on it.
+
+ota1's phi1 operating point later failed again at ff, 1.98 V, −40 °C, a condition outside CI that the crossed-corner table runs. It fell back to a transient operating point, the secant on the tail gate ran away (pin error 339 mV) and the AC found no crossing. In the frozen circuit every switch on int1's CMFB node (xint1.vcmfb) is off, so only junction leakage and gmin held it, and it sat near 3 mV with vprobe_cm shifted by about −0.68 V to hold the tail gate. Run alone at fixed shifts, the operating point converged at −0.6816 V and failed at the bench's own −0.681652 V, so convergence came down to chance, and plain Newton failed there as well. The deck now pins xint1.vcmfb to the tail gate's transient value with its own huge inductor and leaves vprobe_cm at 0 V, as in the transient, so the shift and secant searches and their four operating points are gone. Every frozen operating point then converged by gmin stepping with pin errors under 1e-6 mV, at the three corners and at the five crossed ones. With the node at its real level (0.684 V at tt) instead of near 0 V, pm_cm_deg fell by 0.02 to 0.04° (92.058 → 92.023, 107.59 → 107.57 and 91.333 → 91.305 at tt, ss_cold and ff_hot). pm_diff_deg, gain_db and vocm_mv moved by at most 0.002°, 0.002 dB and 0.01 mV, and the Newton iterations at tt fell from 9,653 to 8,479.
 
 ### ota1_offset
 
