@@ -58,20 +58,22 @@ for N fine bits, the first bit weighing most, and converts X with α = 15.19, A 
 
 ## Results
 
-The figures below come from the schematics of every cell except therm_dac, which is drawn and simulated as extracted by signoff (capacitance only). They come from a clean-clone CI run of this landing's benches (`.ci/run`, `signoff run` on both configurations) on the machine of this session, and the 100-cycle conversions at ss_cold and ff_hot from `make conversion-corners` beside it. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low). Mismatch rows ran 20 fixed-seed samples a corner. The conversion runs 100 fine cycles at tt and 32 at ss_cold and ff_hot, and the model's rows come from the model bench, whose parameters are block runs at the same corner and sample. The controller's rows come from RTL in Icarus and from the routed layout of the flow. The datasheet (doc/datasheet.md) gathers every row with its plots.
+The figures below come from the schematics of every cell except therm_dac, which is drawn and simulated as extracted by signoff (capacitance only). They come from a clean-clone CI run of this landing's benches (`.ci/run`, `signoff run` on both configurations) on the machine of this session, and the 100-cycle conversions at ss_cold and ff_hot from `make conversion-corners`, which ran beside an earlier clean-clone CI run of the same circuits. Corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 °C, low). Mismatch rows ran 20 fixed-seed samples a corner. The conversion runs 100 fine cycles at tt and 32 at ss_cold and ff_hot, and the model's rows come from the model bench, whose parameters are block runs at the same corner and sample. The controller's rows come from RTL in Icarus and from the routed layout of the flow. The datasheet (doc/datasheet.md) gathers every row with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | conversion_typical: X error from code and bitstream, °C | ≤ 0.3 | 0.0025 | n/a | n/a | conversion |
 | conversion: X error, °C (32 fine cycles at ss_cold and ff_hot) | ≤ 0.3 | 0.0025 | 0.0024 | 0.0278 | conversion |
 | wake_up, µs | ≤ 100 | 79.9 | 79.9 | 79.9 | conversion |
-| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.73 | 1.36 | 3.04 | conversion |
-| active_current on vdda, µA | ≤ 25 at tt | 11.90 | 7.79 | 16.60 | conversion |
+| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.73 | 1.36 | 3.02 | conversion |
+| active_current on vdda, µA | ≤ 25 at tt | 11.89 | 7.79 | 16.59 | conversion |
 | agreement: the model's X against the transistors' X of the same conversion, °C | ≤ 0.3 | 0.0000 | 0.0361 | 0.0815 | conversion (model, and schematic with extracted DAC) |
-| conversion_bs_stray (project row): bs changes outside the decision windows | 0 | 0 | 0 | 0 | conversion |
+| conversion_bs_stray (project row): changes of bs that are not one decision a strobe made by the StrongARM's matching output | 0 | 0 | 0 | 0 | conversion |
+| conversion_rearm (project row): rises of armed while the strobe is high | 0 | 0 | 0 | 0 | conversion |
 | early_release_bs_stray (project row): the same from wake-up through the SAR | 0 | 0 | 0 | 0 | early_release |
+| early_release_rearm (project row): the same from wake-up through the SAR | 0 | 0 | 0 | 0 | early_release |
 | ota1_phase_margin, ° | ≥ 60 | 89.6 | 91.4 | 89.6 | ota1 |
-| ota1_cm_phase_margin, ° | ≥ 45 | 92.1 | 107.6 | 91.3 | ota1 |
+| ota1_cm_phase_margin, ° | ≥ 45 | 92.0 | 107.6 | 91.3 | ota1 |
 | ota2_phase_margin, ° | ≥ 45 | 79.6 | 80.8 | 78.8 | ota2 |
 | ota2_cm_phase_margin, ° | ≥ 45 | 77.1 | 75.1 | 78.7 | ota2 |
 | bias_phase_margin, ° | ≥ 45 | 67.9 | 72.5 | 64.9 | bias |
@@ -79,9 +81,9 @@ The figures below come from the schematics of every cell except therm_dac, which
 | early_release_first_step (project row), µs | 60 to 80 | 60.1 | 60.1 | 60.1 | early_release |
 | early_release_coarse (project row), n − floor(X) | −1 to +1 | 0 | 0 | 0 | early_release |
 | emitters_settled (project row): ve1 and ve5 within 0.1 % after pd release, µs | ≤ 60 | 17.3 | 18.3 | 16.9 | bias |
-| comp_decision (project row): time left after the slowest decision before the strobe ends, ns | ≥ 0 | 57.0 | 100.6 | 45.9 | comp |
+| comp_decision (project row): time left after the slowest decision before the strobe ends, with one clock a strobe in every case, ns | ≥ 0 | 57.4 | 101.3 | 46.2 | comp |
 | ota1_offset (project row): int1's offset at o1 after two integrations, X, mean ± 3σ | ±0.35 | −0.27 to 0.21 | −0.346 to 0.27 | −0.22 to 0.18 | ota1_offset (DAC at rest stood in for) |
-| comp_offset (project row): comparator offset referred to x1, X, mean ± 3σ | ±0.25 | −0.13 to 0.10 | −0.16 to 0.13 | −0.12 to 0.09 | model (comparator deck) |
+| comp_offset (project row): comparator offset referred to x1, X, mean ± 3σ | ±0.25 | −0.19 to 0.20 | −0.237 to 0.245 | −0.17 to 0.17 | model (comparator deck) |
 | core_trim_cold (project row): error at −40 °C after trim from the 1:5 ratio, °C, mean ± 3σ | ±0.5 | −0.25 to 0.21 | −0.28 to 0.23 | −0.23 to 0.19 | core |
 | core_trim_hot (project row): the same at 85 °C, °C, mean ± 3σ | ±0.5 | −0.18 to 0.21 | −0.19 to 0.23 | −0.16 to 0.19 | core |
 | dac_trim_cold (project row): error at −40 °C after trim from the unit charges, °C, mean ± 3σ | ±0.3 | −0.027 to 0.034 | −0.027 to 0.034 | −0.027 to 0.035 | model (extracted DAC) |
@@ -114,11 +116,13 @@ In earlier records the comparator reversed decisions 300 to 450 ns after the str
 
 The StrongARM's clock is gated by armed, which was a static latch. Its reset state was held by two hvt PMOS in series, and the solver flipped it back a few ns before the strobe's end, so the StrongARM was clocked twice in one strobe (4 of 5 strobes after a wake at fs, 85 °C, 1.98 V, one of them reversing its decision). armed is now a dynamic node, precharged by a PMOS whose gate is the strobe and discharged when the SR latch agrees with the StrongARM. It has no keeper, so nothing can pull it up while the strobe is high.
 
+comp_offset now reads −0.237 to 0.245 X at ss_cold against ±0.25 X, where it read −0.16 to 0.13 X before. The StrongARM did not change, but mismatch is drawn device by device in netlist order, and with eleven devices fewer ahead of it the StrongARM drew another 20 samples. With eleven inert devices put back in their place, the offset deck reads the old figures to the third decimal (doc/notes.md), so the change is sampling and not the circuit, and the row's margin at ss_cold is thin.
+
 Every whole-macro bench writes bs, the strobe, the StrongARM's outputs ip and in, and armed at the solver's own time points, and counts two things. bs_stray counts every change of bs that is not a decision. A decision is the first change in the 150 ns window after a strobe rise, made by the StrongARM's matching output (ip high in that window before a rise of bs, in before a fall), and a window in which both ip and in went high is stray as a whole. rearm counts rises of armed while the strobe is high. Both are held at 0 on conversion and early_release at every corner. The comp bench decides the wake's first strobe (the sums still at their power-down level, so the strobe's end times the StrongARM out), alternating and equal signs in a row at both summing common modes, and a zero input, and checks in each case that the StrongARM was clocked once.
 
 ### 100-cycle conversions at ss_cold and ff_hot
 
-`make conversion-corners` runs the conversion bench with 100 fine cycles at ss_cold and ff_hot (build/conversion-corners). It ran beside the CI run below, on the same commit, and every figure met its row.
+`make conversion-corners` runs the conversion bench with 100 fine cycles at ss_cold and ff_hot (build/conversion-corners). It ran on this landing's circuits, beside a clean-clone CI run of the same code (1 h 2 min and 104 CPU-min for the two, side by side), and every figure met its row. The transients took 400,242 and 404,758 Newton iterations.
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
@@ -126,9 +130,10 @@ Every whole-macro bench writes bs, the strobe, the StrongARM's outputs ip and in
 | x_diff_degc (agreement) | 0.0076 | 0.0170 |
 | coarse_error | 0 | 0 |
 | bs_stray | 0 | 0 |
+| rearm | 0 | 0 |
 | wake_us | 79.9 | 79.9 |
-| idd_pd_na | 1.36 | 3.04 |
-| idd_active_ua | 7.79 | 16.60 |
+| idd_pd_na | 1.36 | 3.02 |
+| idd_active_ua | 7.79 | 16.59 |
 
 Figures printed for information by the same runs:
 
@@ -137,12 +142,13 @@ Figures printed for information by the same runs:
 | X from code and bitstream (x_code) | 15.692 | 23.983 | 10.892 | conversion |
 | coarse_error, n − floor(X) | 0 | 0 | 0 | conversion |
 | int1 peak swing, mV differential | 49.5 | 35.4 | 58.8 | conversion |
-| int2 peak swing, mV differential | 57.2 | 50.0 | 73.3 | conversion |
-| vdda current in power-down and through the SAR, nA and µA | 1.78, 11.87 | 1.40, 7.78 | 3.12, 16.60 | early_release |
+| int2 peak swing, mV differential | 57.1 | 50.0 | 74.2 | conversion |
+| vdda current in power-down and through the SAR, nA and µA | 1.77, 11.87 | 1.39, 7.78 | 3.11, 16.59 | early_release |
 | OTA1 DC gain, dB | 77.1 | 75.7 | 71.0 | ota1 |
 | least VDS − VDSAT in the PTAT loop, mV | 131.7 | 119.9 | 50.9 | bias |
 | σ of ΔVBE at 27 °C over 20 samples, mV | 0.113 | 0.107 | 0.121 | core |
-| decision time for 1 mV at the lowest summing common mode, ns | 12.9 | 19.1 | 10.4 | comp |
+| decision time for 1 mV at the lowest summing common mode, ns | 12.4 | 18.3 | 10.1 | comp |
+| the wake's first strobe timed out, zero input decided in, ns | yes, 11.1 | yes, 17.9 | yes, 8.8 | comp |
 | strobe length, ns | 69.9 | 119.6 | 56.3 | comp |
 
 The DAC array is 15,972 µm² (therm_dac.area_um2 from signoff's LVS) with 2,450 fF of extracted wiring. The macro holds 885 MOSFETs (limit 1200), counted through the hierarchy of therm_analog by tests/test_netlist.py: therm_dac_sel 304, therm_dac 246, therm_int2 78, therm_int1 62, therm_phases 59, therm_comp 48, therm_core 43, therm_bias 29 and the controller's four vddd output buffers 16.
@@ -182,13 +188,27 @@ Each block's shortest bench was also run once outside CI at the crossings that t
 | tt, 27 °C, vdda 1.98 V, vddd 1.62 V | | | | | | 0, 0, 0, 2.48, 12.36 |
 | tt, 27 °C, vdda 1.62 V, vddd 1.98 V | | | | | | 0, 0, 0, 1.36, 11.36 |
 
-The strobe is shortest at ff, 1.98 V, −40 °C (41.8 ns), where the comparator still has 30.6 ns in hand. In the comp bench the wake's first strobe is timed out at −40 °C and at fs, 85 °C, while at the other hot conditions the StrongARM resolves it from the sums' higher power-down level. Either way it was clocked once.
+The strobe is shortest at ff, 1.98 V, −40 °C (41.8 ns), where the comparator still has 30.6 ns in hand. In the comp bench the wake's first strobe is timed out at −40 °C and at fs, 85 °C, while at the other hot conditions of this table the StrongARM resolves it from the sums' higher power-down level. Either way it was clocked once.
 
 A pd release on the falling clock edge, when phi2 and strobe start, was run once at every corner through the SAR (a copy of the early-release deck, schematic DAC): the first step came 70.0 µs after the release, and n − floor(X) was 0, +1 and 0 at tt, ss_cold and ff_hot.
 
 ### Run times
 
-The conversion transient (2.43 ms: power-down, wake, five three-cycle SAR steps and 100 fine cycles) took 67 min 42 s for the three corners run side by side with `signoff sim signoff/seaglass_therm.toml conversion --corner tt,ss_cold,ff_hot -j 3`, while a CI run and other benches shared the 8 cores. ngspice spent 3,969 to 4,053 s in the analysis and about 49 min of CPU time a corner, for 333,000 to 349,000 Newton iterations over about 81,000 time points, a quarter of them rejected. That is far over the budget of 10 min a corner, which stands in signoff/pending (`conversion_runtime`), and the bench's time-out is 150 min, three times the CPU time. The early-release transient (440 µs) took 12 min 21 s for the three corners side by side (about 9 min of CPU a corner), and its time-out is 30 min. The model bench took 34 to 44 s a sample with six samples side by side (over the plan's 30 s a sample), the agreement bench about 16 min of CPU a corner for its 1.05 ms transistor run, the flow 4 to 5 min, and the logic bench and reset test 13 s and under a second. A whole CI run (`.ci/run` in a fresh clone of main with an empty HOME, every configuration with the model's 63 runs, the agreement bench and the four planted faults) took 45 min 20 s and passed with nothing else on the machine, using 340 min of CPU on the 8 cores. An earlier one with a model run beside it took 50 min 20 s. The three conversion transients, which run side by side and take about 45 min, set CI's length, so CI is half as long again as the 30 min it aims at. That stands open with the conversion's run time in signoff/pending.
+A clean-clone CI run of this landing (`.ci/run` in a fresh clone of main with an empty HOME, both configurations, the model's 63 runs and the four planted faults) passed in 46 min 37 s with nothing else on the machine, and used 216 min of CPU (user plus system under /usr/bin/time) on the 8 cores. That is over the 200 CPU-min budget, which stands open in signoff/pending (`ci_cpu`). Two earlier clean-clone runs of the same circuits ran beside other simulations (the crossed corners and the 100-cycle conversions) and took 80 min and 235 CPU-min, and 66 min and 250 CPU-min, because shared cores stretch the CPU time too.
+
+The CPU of each bench's ngspice processes in the run alone, read from /proc while it ran, adds up to 187 of the 216 min. The rest is Python, the flow, the Verilator build and signoff's own steps.
+
+| Bench | Runs | ngspice CPU, min |
+|---|---|---|
+| conversion | tt (100 fine cycles), ss_cold and ff_hot (32), each with the model's block runs | 86 (41, 22 and 21 for the transients) |
+| model | 3 nominal and 60 sample runs | 36 (20 to 74 s a run) |
+| early_release | 3 corners | 25 |
+| ota1_offset | 60 samples | 14 |
+| ota2, ota1 | 3 corners each | 9 and 6 |
+| comp | 3 corners, and 3 more under the planted fault | 9 |
+| bias, core, dac | 3 corners, 20 samples of the core | 2 |
+
+The typical conversion (2.43 ms: power-down, wake, five three-cycle SAR steps and 100 fine cycles) took 2,475 s of analysis for 383,165 Newton iterations over 91,252 time points, 24,342 of them rejected. That is 4 % fewer iterations than with the static armed latch, and still far over the plan's 10 min a corner and the 40 CPU-min of one bench, which stands open in signoff/pending (`conversion_runtime`). It sets CI's length, because the three conversions start together. Its time-out is 150 min, over three times its run, and early_release's is 35 min for about 8 min of CPU a corner. The flow took 4 to 5 min, and the logic bench and reset test 13 s and under a second.
 
 ## Benches
 

@@ -60,8 +60,8 @@ vdda and vddd need not be equal. The SAR was run with vddd at 1.62 V and vdda at
 
 | Supply current | tt, 1.8 V, 27 °C | ss, 1.62 V, −40 °C | ff, 1.98 V, 85 °C | Source |
 |---|---|---|---|---|
-| vdda, converting | 11.87 µA | 7.78 µA | 16.56 µA | schematic with extracted DAC |
-| vdda, pd high | 1.69 nA | 1.36 nA | 2.99 nA | schematic with extracted DAC |
+| vdda, converting | 11.89 µA | 7.79 µA | 16.59 µA | schematic with extracted DAC |
+| vdda, pd high | 1.73 nA | 1.36 nA | 3.02 nA | schematic with extracted DAC |
 
 The controller leaks 2297 nA on vddd at the flow's ff_100C_1v95 Liberty corner (report_power of the routed controller with default activity). This is given for information. It is not part of the power-down row, which judges vdda alone, but it is by far the largest current of a sleeping macro.
 
@@ -116,10 +116,10 @@ The table holds every row of the specification and the project's own rows, with 
 | conversion_typical, X from code and bitstream against VBE/ΔVBE, °C | ≤ 0.3 at tt | 0.0025 | | | conversion | schematic, extracted DAC |
 | conversion, the same at every corner (32 fine cycles at ss_cold and ff_hot), °C | ≤ 0.3 | 0.0025 | 0.0024 | 0.0278 | conversion | schematic, extracted DAC |
 | wake_up, pd release to bias within 1 % and first conversion started, µs | ≤ 100 | 79.9 | 79.9 | 79.9 | conversion | schematic, extracted DAC |
-| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.73 | 1.36 | 3.04 | conversion | schematic, extracted DAC |
-| active_current on vdda, µA | ≤ 25 at tt | 11.90 | 7.79 | 16.60 | conversion | schematic, extracted DAC |
+| powerdown_current on vdda, nA | ≤ 100 at ff_hot | 1.73 | 1.36 | 3.02 | conversion | schematic, extracted DAC |
+| active_current on vdda, µA | ≤ 25 at tt | 11.89 | 7.79 | 16.59 | conversion | schematic, extracted DAC |
 | ota1_phase_margin, differential, ° | ≥ 60 | 89.6 | 91.4 | 89.6 | ota1 | schematic, extracted DAC |
-| ota1_cm_phase_margin, ° | ≥ 45 | 92.1 | 107.6 | 91.3 | ota1 | schematic, extracted DAC |
+| ota1_cm_phase_margin, ° | ≥ 45 | 92.0 | 107.6 | 91.3 | ota1 | schematic, extracted DAC |
 | ota2_phase_margin, differential, ° | ≥ 45 | 79.6 | 80.8 | 78.8 | ota2 | schematic, extracted DAC |
 | ota2_cm_phase_margin, ° | ≥ 45 | 77.1 | 75.1 | 78.7 | ota2 | schematic, extracted DAC |
 | bias_phase_margin, PTAT opamp loop, ° | ≥ 45 | 67.9 | 72.5 | 64.9 | bias | schematic |
@@ -127,9 +127,9 @@ The table holds every row of the specification and the project's own rows, with 
 | early_release_first_step (project row), µs | 60 to 80 | 60.1 | 60.1 | 60.1 | early_release | schematic, extracted DAC |
 | early_release_coarse (project row), n − floor(X) | −1 to +1 | 0 | 0 | 0 | early_release | schematic, extracted DAC |
 | emitters_settled (project row), ve1 and ve5 within 0.1 %, µs | ≤ 60 | 17.3 | 18.3 | 16.9 | bias | schematic |
-| comp_decision (project row), time left before the strobe ends, ns | ≥ 0 | 57.0 | 100.6 | 45.9 | comp | schematic |
+| comp_decision (project row), time left before the strobe ends, one clock a strobe, ns | ≥ 0 | 57.4 | 101.3 | 46.2 | comp | schematic |
 | ota1_offset (project row), int1 offset at o1 after two integrations, X | ±0.35, 3σ | −0.27 to 0.21 | −0.346 to 0.27 | −0.22 to 0.18 | ota1_offset | schematic, DAC at rest stood in for by its units and extracted wiring |
-| comp_offset (project row), comparator offset referred to x1, X | ±0.25, 3σ | −0.13 to 0.10 | −0.16 to 0.13 | −0.12 to 0.09 | model | schematic (comparator deck of the model bench) |
+| comp_offset (project row), comparator offset referred to x1, X | ±0.25, 3σ | −0.19 to 0.20 | −0.237 to 0.245 | −0.17 to 0.17 | model | schematic (comparator deck of the model bench) |
 | core_trim_cold (project row), −40 °C error after trim from the 1:5 ratio, °C | ±0.5, 3σ | −0.25 to 0.21 | −0.28 to 0.23 | −0.23 to 0.19 | core | schematic |
 | core_trim_hot (project row), the same at 85 °C, °C | ±0.5, 3σ | −0.18 to 0.21 | −0.19 to 0.23 | −0.16 to 0.19 | core | schematic |
 | dac_trim_cold (project row), −40 °C error after trim from the unit charges, °C | ±0.3, 3σ | −0.027 to 0.034 | −0.027 to 0.034 | −0.027 to 0.035 | model | extracted layout (DAC deck of the model bench) |
@@ -143,8 +143,10 @@ The table holds every row of the specification and the project's own rows, with 
 | resolution, rms for 1024 fine cycles, worst of −40, 27 and 85 °C, °C | ≤ 0.1 | 0.056 | 0.053 | 0.057 | model | model estimate from .noise |
 | resolution_stretch, the same, °C | ≤ 0.05, stretch | 0.056, missed | 0.053, missed | 0.057, missed | model | model estimate from .noise |
 | agreement, model X against the transistor X of the same conversion, °C | ≤ 0.3 | 0.0000 | 0.0361 | 0.0815 | conversion | model, and schematic with extracted DAC |
-| conversion_bs_stray (project row), bs changes outside the decision windows | 0 | 0 | 0 | 0 | conversion | schematic, extracted DAC |
+| conversion_bs_stray (project row), changes of bs that are not one decision a strobe made by the StrongARM's matching output | 0 | 0 | 0 | 0 | conversion | schematic, extracted DAC |
+| conversion_rearm (project row), rises of the StrongARM's clock enable while the strobe is high | 0 | 0 | 0 | 0 | conversion | schematic, extracted DAC |
 | early_release_bs_stray (project row), the same from wake-up through the SAR | 0 | 0 | 0 | 0 | early_release | schematic, extracted DAC |
+| early_release_rearm (project row), the same from wake-up through the SAR | 0 | 0 | 0 | 0 | early_release | schematic, extracted DAC |
 | logic_bench, failed checks | 0 | 0 | | | logic | RTL |
 | logic_checks, checks made (436 conversions) | ≥ 1000 | 360109 | | | logic | RTL |
 | reset_test, unknown outputs after reset | 0 | 0 | | | reset | RTL |
@@ -163,16 +165,17 @@ The drawn DAC also has its own sign-off configuration with DRC, LVS and the row 
 
 ### Runs
 
-Each figure comes from the benches of a clean-clone CI run (`signoff run signoff/seaglass_therm.toml`, the same as `signoff sim signoff/seaglass_therm.toml BENCH --corner tt,ss_cold,ff_hot` with `--samples 20` for the mismatch rows). The conversion at ss_cold and ff_hot has 32 fine cycles there, and `make conversion-corners` runs it with 100 (x_error_degc 0.0013 and 0.0067 °C, agreement 0.0076 and 0.0170 °C, no stray comparator change). The whole-macro benches run the controller's RTL in ngspice through d_cosim and Verilator.
+Each figure comes from the benches of a clean-clone CI run (`signoff run signoff/seaglass_therm.toml`, the same as `signoff sim signoff/seaglass_therm.toml BENCH --corner tt,ss_cold,ff_hot` with `--samples 20` for the mismatch rows). The conversion at ss_cold and ff_hot has 32 fine cycles there, and `make conversion-corners` runs it with 100 (x_error_degc 0.0013 and 0.0067 °C, agreement 0.0076 and 0.0170 °C, no stray change of bs and no re-arm). The whole-macro benches run the controller's RTL in ngspice through d_cosim and Verilator.
 
 | Run | What it simulates | Source |
 |---|---|---|
 | conversion | a command bench: the model's block runs and X at the corner, then the whole macro and controller, pd released 0.1 µs after a rising edge, five SAR steps and 100 fine cycles at tt (32 at ss_cold and ff_hot), X decoded by the product decoder | schematic, extracted DAC; model |
 | early_release | the same macro with pd released 0.1 µs before a rising edge, through the SAR | schematic, extracted DAC |
+| conversion-crossed | `make conversion-crossed`, the 32-cycle conversion at sf and fs at −40 °C, 1.62 V and 85 °C, 1.98 V, outside CI | schematic, extracted DAC; model |
 | ota1, ota2 | each integrator clocked with the real bias, DAC and next stage, then AC with the loops broken at in-cell probes | schematic, extracted DAC |
 | ota1_offset | int1 through a reset and two integrations of nothing, the DAC at rest stood in for by its units and extracted wiring, 20 samples | schematic |
 | bias | therm_bias and therm_core from a supply ramp and a pd release, and the PTAT loop's gain | schematic |
-| comp | therm_comp on int2's summing network, decisions against the strobe's end | schematic |
+| comp | therm_comp on int2's summing network, decisions against the strobe's end, equal signs in a row, the wake's first strobe timed out, a zero input, and one clock a strobe | schematic |
 | core | therm_bias and therm_core stepped from 27 °C to −40 and 85 °C, 20 samples | schematic |
 | dac | therm_dac with floating top plates, each unit moved in turn, at nominal in signoff/therm_dac.toml | extracted layout |
 | model | `signoff sim signoff/seaglass_therm.toml model --corner tt,ss_cold,ff_hot --samples 20`, the behavioural loop fed by block runs at the same corner and sample, which also give the comparator's offset and the DAC's trim errors | model, block runs on schematic with extracted DAC |

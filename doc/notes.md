@@ -70,6 +70,7 @@ Each design failure met while building the converter, with its cause and the fix
 - armed was a static latch, set while the strobe was low and cleared by the agreement stacks (ip with q, in with qb). While the strobe was high after a decision, armedb's high state was held only by two hvt PMOS in series, and the pair armed and armedb had a second stable state. We reran the first 130 µs of the early-release deck (wake and five strobes on the zero input of the integrators in reset) with ip, in and armed written at the solver's own time points. At fs, 85 °C, 1.98 V armed rose again 49 to 52 ns after the strobe rose in 4 of 5 strobes (the strobe lasts 60 ns), with the strobe still at vdda, and in the strobe at 90 µs bs fell on in 17 ns after the strobe rose and rose again on ip at 62 ns, the second clock reversing the first decision. The same span at tt had no re-arm.
 - armed is now a dynamic node. A PMOS whose gate is the strobe precharges it, the agreement stacks discharge it, and there is no keeper, so while the strobe is high nothing can pull it up and every time step has one solution with armed at or below where it was. The strobe inverter, the armedb gate and armed's old pull-up chain went, eleven MOSFETs in all (48 are left in therm_comp). The same 130 µs at tt, ss_cold, ff_hot and fs_hot had no re-arm, armed crossed vdda/2 0.2 to 0.55 ns after the strobe fell (with the strobe at 0.1 to 0.4 V), and the power-down current did not move (2.95 against 2.96 nA at fs_hot, 3.11 nA at ff_hot). The strobe's rise lifts the floating armed by up to 0.14 V above vdda at ff_hot through the precharge device's overlap, which does no harm.
 - comp_offset widened from −0.13 to 0.10 X to −0.19 to 0.20 X at tt (20 samples), and to −0.24 to 0.24 X at ss_cold against the ±0.25 X line, although the StrongARM and its loads did not change. Mismatch is drawn instance by instance in netlist order, so with eleven devices fewer ahead of it the StrongARM drew other samples. We ran the comparator's offset deck at tt with 20 samples three ways: the old comparator read −0.1358 to 0.1043 X, the new one −0.1954 to 0.2000 X, and the new one with eleven inert MOSFETs put back where the removed ones stood read −0.1357 to 0.1042 X. So the wider figure is another set of 20 draws of the same offset (σ of 1.13 mV against 1.87 mV at the sums), and not the circuit. The two estimates differ by more than 20 samples usually allow, so the comparator's offset is less well pinned than one run suggests, and the margin at ss_cold is thin.
+- With ip, in and armed written at the solver's time points in every whole-macro record, rearm and bs_stray (now counting only changes made by the matching output, one a strobe) read 0 in a clean-clone CI run (conversion and early_release at tt, ss_cold and ff_hot), in the 100-cycle conversions at ss_cold and ff_hot, in the 32-cycle conversions at sf and fs at both extremes (`make conversion-crossed`, 168,171 to 174,486 Newton iterations) and in the early-release runs at the eight crossed conditions of the README. The 32-cycle run at ss_cold took 170,848 iterations against 178,087 with the static latch, because the removed devices and events cost time too.
 - On the zero input at ff_hot the StrongARM sat with ip and in at 0.23 V for 52 ns and resolved 4 ns before the strobe's end, and bs fell 55 ns after the strobe rose. It was made by in, once, so it counts as a decision.
 
 ## Faster transient settings, second study
